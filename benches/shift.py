@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# ============================================================================
+# shift.py  alpha of the shift capacitor at five input levels
+# ============================================================================
+"""Measure alpha, the shift in LSB, at 5 to 89 percent of full scale.
+
+At each level one plain and one shifted conversion run through their real
+trial sequences from their real previous state. The DAC is then set to the
+same code C in both, with only the shift plate different, and the top plate is
+read against the hold node before any pre-load. The step of the top plate
+when all 1024 sampling plates move by VREF is measured in the same run, in
+two halves so that the top plate stays inside the rails:
+
+    alpha = 1024 (Vd_plain - Vd_shifted) / step_1024,  Vd = V(top) - V(hold)
+
+Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF, and prints alpha_pp_lsb.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+# ---------------------------------------------------------------- plan
+LEVELS_OHM = [526.3, 3699.0, 10000.0, 27040.0, 80910.0]
+BIAS_OHM = 10000.0
+ALPHA_UNITS = 61
+PERIOD = 125e-9
+EDGE = 1e-9
+WAKE = 1.0e-6
+SETTLE_READ = 100e-9
+TOP_RESAMPLE = 1.0e-6
+CLEAR_WAIT = 250e-9
+ALPHA_SANITY = (55.0, 67.0)
+SIGNALS = ["pd", "fast", "track", "drv_en", "top_samp", "shift_dn"] + [f"dac{bit}" for bit in reversed(range(10))]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- conversion
+def sar_trials(x):
+    """Trial codes of an ideal 10-bit SAR on input x (in LSB), and its result."""
+    code = 0
+    trials = []
+    for bit in reversed(range(10)):
+        trial = code | (1 << bit)
+        trials.append(trial)
+        if x >= trial:
+            code = trial
+    return trials, code
+
+
+def ideal_input(rntc):
+    return 1024 * rntc / (rntc + BIAS_OHM)
+
+
+class Timeline:
+    """Logic levels of the control signals, as events in time."""
+
+    def __init__(self):
+        self.events = {name: [(0.0, 0)] for name in SIGNALS}
+
+    def set(self, when, name, level):
+        self.events[name].append((when, 1 if level else 0))
+
+    def set_code(self, when, code):
+        for bit in range(10):
+            self.set(when, f"dac{bit}", (code >> bit) & 1)
+
+    def level(self, name, when):
+        value = 0
+        for time, level in self.events[name]:
+            if time <= when:
+                value = level
+        return value
+
+    def pwl(self, name, vdd):
+        latest = {}
+        for time, level in self.events[name]:
+            latest[time] = level
+        points = []
+        current = None
+        for time, level in sorted(latest.items()):
+            if current is None:
+                points.append((0.0, level))
+            elif level != current:
+                points.append((time, current))
+                points.append((time + EDGE, level))
+            current = level
+        return " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
+
+
+def conversion(timeline, start, x, shifted, preload, read_code):
+    """One conversion from cycle 0 at start; returns (read time, next cycle 0, result)."""
+    half = PERIOD / 2
+    timeline.set_code(start, preload)
+    timeline.set(start, "shift_dn", 0)
+    timeline.set(start + half, "drv_en", 0)
+    timeline.set(start + half, "top_samp", 1)
+    timeline.set(start + PERIOD, "track", 1)
+    timeline.set(start + 5 * PERIOD, "top_samp", 0)
+    timeline.set(start + 5 * PERIOD + half, "track", 0)
+    trials, result = sar_trials(x + (ALPHA_UNITS if shifted else 0))
+    timeline.set(start + 6 * PERIOD, "drv_en", 1)
+    timeline.set(start + 6 * PERIOD, "shift_dn", shifted)
+    for index, trial in enumerate(trials):
+        timeline.set_code(start + (6 + index) * PERIOD, trial)
+    end = start + 16 * PERIOD
+    timeline.set_code(end, read_code)
+    return end + SETTLE_READ, end + 2 * PERIOD, result
+
+
+def plan(rntc):
+    """Control timeline and read times for one level."""
+    x = ideal_input(rntc)
+    code = sar_trials(x)[1]
+    timeline = Timeline()
+    timeline.set(0.0, "fast", 1)
+    timeline.set(0.0, "drv_en", 1)
+    timeline.set(0.0, "top_samp", 1)
+    timeline.set_code(0.0, code)
+    timeline.set(WAKE - PERIOD, "fast", 0)
+    reads = {}
+    reads["plain"], start, plain = conversion(timeline, WAKE, x, False, code, code)
+    reads["shifted"], start, _ = conversion(timeline, start, x, True, plain, code)
+
+    # normalisation: 512 units, then 511 more, each from a fresh top sample
+    # with vcm in its fast mode. The read code is cleared MSB first with the
+    # top switch closed, so the top plate never leaves the rails.
+    timeline.set(start, "top_samp", 1)
+    timeline.set(start, "fast", 1)
+    for index, bit in enumerate(reversed(range(10))):
+        code &= ~(1 << bit)
+        timeline.set_code(start + CLEAR_WAIT + index * PERIOD, code)
+    start += CLEAR_WAIT + 10 * PERIOD
+    for name, before, after in (("low", 0, 512), ("high", 512, 1023)):
+        timeline.set_code(start, before)
+        timeline.set(start, "top_samp", 1)
+        timeline.set(start, "fast", 1)
+        timeline.set(start + TOP_RESAMPLE, "top_samp", 0)
+        timeline.set(start + TOP_RESAMPLE, "fast", 0)
+        reads[f"{name}_before"] = start + TOP_RESAMPLE + SETTLE_READ
+        timeline.set_code(start + TOP_RESAMPLE + SETTLE_READ + PERIOD / 2, after)
+        reads[f"{name}_after"] = start + TOP_RESAMPLE + 2 * SETTLE_READ + PERIOD
+        start = reads[f"{name}_after"] + PERIOD
+    return timeline, reads, start
+
+
+# ---------------------------------------------------------------- deck
+def deck(rntc, vdd, vref, header, netlist, reltol):
+    timeline, reads, stop = plan(rntc)
+    lines = [
+        f"shift bench, rntc = {rntc} Ohm",
+        f".include {header}",
+        f".include {netlist}",
+        f".options reltol={reltol} vntol=1e-7",
+        "",
+        "* supplies, reference and sensor",
+        "vdda vdda 0 {vdd}",
+        "vrefs vref_s 0 {vref}",
+        "rref vref_s vref 1",
+        "cref vref 0 1u",
+        f"rbias vref vin {BIAS_OHM}",
+        f"rntc vin 0 {rntc}",
+        "cntc vin 0 10n",
+        f".ic v(vin)={vref * rntc / (rntc + BIAS_OHM)}",
+        "",
+        "* control, through transistor buffers",
+    ]
+    for name in SIGNALS:
+        lines.append(f"vs_{name} {name}_s 0 pwl({timeline.pwl(name, vdd)})")
+        lines.append(f"xb_{name} vdda 0 {name}_s {name} ctrl_buf")
+    bits = " ".join(f"dac{bit}" for bit in reversed(range(10)))
+    plates = " ".join(f"bot{bit}" for bit in reversed(range(10)))
+    lines += [
+        "",
+        "* blocks",
+        "xbias vdda 0 pd nbias bias",
+        "xvcm vdda 0 pd fast vcm vcm",
+        "xboot vdda 0 vin track gboost bootstrap",
+        f"xdrv vdda 0 vref vin gboost track drv_en {bits} shift_dn pd {plates} botd bots cdac_drivers",
+        f"xarray top {plates} botd bots cdac_array",
+        "xtopsw vdda 0 vcm top hold top_samp topsw",
+        "xpre vdda 0 pd nbias top hold outp outn preamp",
+        "cw_top top 0 150f",
+        "cw_hold hold 0 30f",
+        "",
+        f".tran 0.5n {stop:.6e}",
+    ]
+    for name, when in reads.items():
+        lines.append(f".meas tran read_{name} find par('v(top)-v(hold)') at={when:.6e}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+MEASURE = re.compile(r"^\s*(read_\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def parse_reads(text):
+    reads = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            reads[match.group(1)[5:]] = float(match.group(2))
+    wanted = {"plain", "shifted", "low_before", "low_after", "high_before", "high_after"}
+    missing = wanted - reads.keys()
+    if missing:
+        raise BenchError(f"measures missing: {' '.join(sorted(missing))}")
+    return reads
+
+
+def alpha_lsb(reads):
+    step = (reads["low_after"] - reads["low_before"]) + (reads["high_after"] - reads["high_before"])
+    step_1024 = step * 1024 / 1023
+    if not step_1024 > 0:
+        raise BenchError(f"top-plate step {step_1024:.4g} V is not positive")
+    return 1024 * (reads["plain"] - reads["shifted"]) / step_1024
+
+
+def alpha_spread(alphas):
+    values = list(alphas)
+    if len(values) < 2:
+        raise BenchError("fewer than two levels")
+    return max(values) - min(values)
+
+
+# ---------------------------------------------------------------- run
+def run_level(rntc, folder, environment, reltol):
+    name = f"level_{int(round(100 * ideal_input(rntc) / 1024)):02d}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(rntc, environment["vdd"], environment["vref"],
+                         environment["header"], environment["netlist"], reltol))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise BenchError(f"ngspice failed at {name}, see {name}.log")
+    return alpha_lsb(parse_reads(result.stdout))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reltol", type=float, default=1e-4)
+    args = parser.parse_args(argv)
+    try:
+        environment = {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        print(f"shift: environment incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        alphas = []
+        for rntc in LEVELS_OHM:
+            alpha = run_level(rntc, folder, environment, args.reltol)
+            percent = 100 * ideal_input(rntc) / 1024
+            print(f"* alpha at {percent:4.1f} percent: {alpha:.4f} LSB")
+            alphas.append(alpha)
+        mean = sum(alphas) / len(alphas)
+        if not ALPHA_SANITY[0] < mean < ALPHA_SANITY[1]:
+            raise BenchError(f"mean alpha {mean:.3f} LSB is no shift of 61 units")
+    except BenchError as error:
+        print(f"shift: {error}", file=sys.stderr)
+        return 1
+    print(f"alpha_mean_lsb = {mean:.4f}")
+    print(f"alpha_pp_lsb = {alpha_spread(alphas):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

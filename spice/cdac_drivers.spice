@@ -1,0 +1,81 @@
+* ============================================================================
+* cdac_drivers.spice  input switches and rail drivers of the DAC plates
+* ============================================================================
+* Each plate tracks vin through a boosted NMOS while track is high, and is
+* driven to VREF or VSS by dac[i] only while drv_en is high and pd is low.
+* With both low the plate floats. Every PMOS is 0.25 um long: at ff_hot a
+* 0.15 um PMOS leaks 0.2 uA/um with VREF across it, 6000 times a 0.25 um one. The shift plate is never tracked: it sits at
+* VREF, and at VSS while shift_dn or pd is high. pd also holds every plate at
+* VSS through a weak keeper, so a reset in mid-conversion lets the plates
+* fall over about 1 us instead of 3 ns.
+
+* ---------------------------------------------------------------- bit slice
+* wn, wp: rail drivers for a settling time constant under 3 ns on the slice's plate
+.subckt cdac_slice VDDA VSS VREF vin gboost en enb dac pd bot wn=0.42 wp=1   
+xmsw   vin  gboost bot  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ input switch: 3 kOhm, tau 8 ns on the MSB, 1 fF of gate
+xmnap  pg   dac    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2, minimum
+xmnbp  pg   en     VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2, minimum
+xmnan  pg   dac    pn   VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2 stack
+xmnbn  pn   en     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2 stack
+xmoap  no   dac    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ nor2 stack
+xmobp  ng   enb    no   VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ nor2 stack
+xmoan  ng   dac    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ nor2, minimum
+xmobn  ng   enb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ nor2, minimum
+xmdp   bot  pg     VREF VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}  $ to VREF
+xmdn   bot  ng     VSS  VSS  sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}  $ to VSS
+xmkp   bot  pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak power-down keeper
+.ends cdac_slice
+
+.subckt cdac_drivers VDDA VSS VREF vin gboost track drv_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 shift_dn pd
++ bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd bots
+
+* ---------------------------------------------------------------- enable
+* en = drv_en and not pd; enb its complement
+xmeip  drvb  drv_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmein  drvb  drv_en VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmeap  eo    drvb   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ nor2 stack, drives 12 slices
+xmebp  en    pd     eo   VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmean  en    drvb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmebn  en    pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmbip  enb   en     VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ drives 12 slices
+xmbin  enb   en     VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ---------------------------------------------------------------- bit slices
+* MSB 2.8 pF: 2 um NMOS and 8 um PMOS give 350 and 450 Ohm at ss, -40 C
+xs9    VDDA VSS VREF vin gboost en enb dac9 pd bot9 cdac_slice wn=2    wp=8
+xs8    VDDA VSS VREF vin gboost en enb dac8 pd bot8 cdac_slice wn=1    wp=4
+xs7    VDDA VSS VREF vin gboost en enb dac7 pd bot7 cdac_slice wn=0.5  wp=2
+xs6    VDDA VSS VREF vin gboost en enb dac6 pd bot6 cdac_slice wn=0.42 wp=1   
+xs5    VDDA VSS VREF vin gboost en enb dac5 pd bot5 cdac_slice wn=0.42 wp=1   
+xs4    VDDA VSS VREF vin gboost en enb dac4 pd bot4 cdac_slice wn=0.42 wp=1   
+xs3    VDDA VSS VREF vin gboost en enb dac3 pd bot3 cdac_slice wn=0.42 wp=1   
+xs2    VDDA VSS VREF vin gboost en enb dac2 pd bot2 cdac_slice wn=0.42 wp=1   
+xs1    VDDA VSS VREF vin gboost en enb dac1 pd bot1 cdac_slice wn=0.42 wp=1   
+xs0    VDDA VSS VREF vin gboost en enb dac0 pd bot0 cdac_slice wn=0.42 wp=1   
+
+* ---------------------------------------------------------------- dummy plate
+* tracks with the array, at VSS whenever the drivers are enabled
+xmdsw  vin   gboost botd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ as the bit switches
+xmddn  botd  en     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ one unit
+xmdkp  botd  pd     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak power-down keeper
+
+* ---------------------------------------------------------------- shift plate
+* VREF while shift_dn and pd are low, else VSS; 332 fF
+xmsip  sdb   shift_dn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmsin  sdb   shift_dn VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmpip  pdb   pd     VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmpin  pdb   pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsap  pgs   sdb    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2
+xmsbp  pgs   pdb    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmsan  pgs   sdb    psn  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmsbn  psn   pdb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmsop  nso   sdb    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ nor2
+xmsoq  ngs   pd     nso  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmson  ngs   sdb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsom  ngs   pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmshp  bots  pgs    VREF VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ 1.5 kOhm, 0.5 ns
+xmshn  bots  ngs    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 1.2 kOhm, 0.4 ns
+xmskp  bots  pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak power-down keeper
+
+.ends cdac_drivers
