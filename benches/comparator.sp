@@ -30,7 +30,8 @@ xvcm   vdda   0      pd     fast    vcm     vcm
 * ---------------------------------------------------------------- top switch and hold
 vsamp  samps  0      pwl(0 {vdda} {ts1} {vdda} {ts1+tr} 0
 +                        {ts1+3.5*per} 0 {ts1+3.5*per+tr} {vdda} {ts2} {vdda} {ts2+tr} 0)
-rsamp  samps  samp   1k
+rsamp  samps  sampi  1k
+xbsamp vdda   0      sampi  samp    ctrl_buf
 xtopsw vdda   0      vcm    top     hold    samp   topsw
 
 * ---------------------------------------------------------------- array stand-in
@@ -84,8 +85,6 @@ let diff   = v(top) - v(hold)
 let gain   = (v(outp) - v(outn))/(v(top) - v(hold))
 
 * clock edges of the 0.5 LSB decisions (second and fourth cmp_clk pulses)
-let tup = 0
-let tdn = 0
 meas tran tup when v(clk)=$&half rise=2
 meas tran tdn when v(clk)=$&half rise=4
 let tupend = tup + 61n
@@ -114,7 +113,7 @@ if dbefore gt half
 end
 
 let decision = dup
-if ddn > dup
+if ddn gt dup
   let decision = ddn
 end
 
@@ -122,7 +121,7 @@ end
 meas tran mup find margin at=$&tup
 meas tran mdn find margin at=$&tdn
 let tailmargin = mup
-if mdn < mup
+if mdn lt mup
   let tailmargin = mdn
 end
 let tupin = tup - 2n
@@ -146,8 +145,6 @@ meas tran base find diff at=$&tstep
 meas tran big  find diff at=$&tbig
 let lsbmv = (base - big)*1e3/256
 
-set filetype=ascii
-write /tmp/h2/cmp.raw v(top) v(hold) v(clk) v(out) v(outp) v(outn) v(xpre.tail)
 echo "decision_rise_ns = $&dup"
 echo "decision_fall_ns = $&ddn"
 echo "decision_ns = $&decision"

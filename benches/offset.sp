@@ -2,8 +2,8 @@ comparator offset from a slow input ramp under mismatch
 * ============================================================================
 * offset.sp  comparator input offset from up and down ramps
 * ============================================================================
-* After sampling, the array's far plate ramps the top plate from about -7 mV
-* to +7 mV against hold and back, while cmp_clk decides every cycle. Each ramp
+* After sampling, the array's far plate ramps the top plate from about -6 mV
+* to +6 mV against hold and back, while cmp_clk decides every cycle. Each ramp
 * gives the midpoint of the two inputs (top minus hold, 1 ns before the clock
 * edge) around its first change of decision, and the offset is their mean.
 
@@ -19,8 +19,9 @@ comparator offset from a slow input ramp under mismatch
 .param tdown = {tturn+per/2}
 .param tend  = {tdown+ncyc*per}
 
-* Coarse steps misjudge the StrongARM's regeneration (see the failure note
-* comparator-timestep); these tolerances give the same offset as a 10 ps step.
+* Coarse steps misjudge the StrongARM's regeneration (failure note
+* comparator-timestep). trtol = 1 gives the offset of reltol = 1e-5 within
+* 0.01 mV.
 .options trtol=1
 
 * ---------------------------------------------------------------- supply, bias, vcm
@@ -33,7 +34,8 @@ xvcm   vdda   0      pd     fast    vcm     vcm
 
 * ---------------------------------------------------------------- top switch and hold
 vsamp  samps  0      pwl(0 {vdda} {ts} {vdda} {ts+tr} 0)
-rsamp  samps  samp   1k
+rsamp  samps  sampi  1k
+xbsamp vdda   0      sampi  samp    ctrl_buf
 xtopsw vdda   0      vcm    top     hold    samp   topsw
 
 * ---------------------------------------------------------------- array stand-in and ramp
@@ -71,6 +73,7 @@ let diff = v(top) - v(hold)
 * onto a 1 ns grid, so that a time is an index
 linearize v(out) v(vdda) diff
 
+* per, ncyc and the first clock edge repeat the parameters above
 let half   = vecmax(v(vdda))/2
 let per    = 125n
 let ncyc   = 24
@@ -79,7 +82,7 @@ let decide = vector(2*ncyc)
 let input  = vector(2*ncyc)
 
 let k = 0
-while k < 2*ncyc
+while k lt 2*ncyc
   let tcyc = tclk0 + k*per
   let nread = floor(tcyc/1n + 0.5) + 40
   let nin   = floor(tcyc/1n + 0.5) - 1
@@ -91,7 +94,7 @@ end
 * first change on each ramp
 let up = 1000
 let k = 1
-while k < ncyc
+while k lt ncyc
   if decide[k] gt decide[k-1]
     if up eq 1000
       let up = (input[k] + input[k-1])/2
@@ -101,7 +104,7 @@ while k < ncyc
 end
 let down = 1000
 let k = ncyc + 1
-while k < 2*ncyc
+while k lt 2*ncyc
   if decide[k] lt decide[k-1]
     if down eq 1000
       let down = (input[k] + input[k-1])/2

@@ -4,7 +4,8 @@ topsw off current with the top plate 0.8 V above and below vcm
 * ============================================================================
 * Each top plate hangs on an 80 pF MIM whose far plate is stepped by 0.8 V
 * after the switches open. Once the step has settled, the current through the
-* step source is the current that leaves the top plate into the cell.
+* step source is the current between the top plate and the cell, and its
+* average over 2 us is the off current.
 
 .param vstep = 0.8
 .param vdda  = {vdd}
@@ -19,7 +20,8 @@ xvcm   vdda  0     pd fast vcm  vcm
 * ---------------------------------------------------------------- top_samp
 * High while vcm settles, low from 1 us on.
 vsamp  samps 0     pwl(0 {vdda} 1u {vdda} 1.001u 0)
-rsamp  samps samp  1k
+rsamp  samps sampi 1k
+xbsamp vdda  0     sampi samp ctrl_buf
 
 * ---------------------------------------------------------------- top plate above vcm
 xhi    vdda  0     vcm tophi holdhi samp topsw
@@ -40,7 +42,6 @@ choldlo holdlo 0   150f
 .tran 1n 6u
 
 * ---------------------------------------------------------------- figures
-* Current into vhi is the current that leaves tophi through the cell.
 .meas tran ihi      avg i(vhi) from=4u to=6u
 .meas tran ilo      avg i(vlo) from=4u to=6u
 .meas tran dvhi     find par('v(tophi)-v(vcm)') at=5u

@@ -36,7 +36,11 @@ xmpc2  pm    gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * ---------------------------------------------------------------- gate connection
 xmpg   gi    h      p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ fast inner loop, so Cb keeps its charge
 xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ weak: H to P while gboost is low, loses to the kick
-xmhq1  h     track  q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ kick: H to Q at track rise
+xmhq1  h     k      q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ kick: H to Q at track rise
+* k follows track between VDDA and Q, so the kick device's gate sits on Q
+* while H returns to the boosted P after tracking.
+xmkp   k     trackb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum
+xmkn   k     trackb q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum
 xmhq2  h     gi     q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ holds H at Q, so P-to-H is VDDA
 
 * ---------------------------------------------------------------- pull-down stack

@@ -1,8 +1,13 @@
 * ============================================================================
 * latch.spice  StrongARM comparator latch with NAND set-reset output
 * ============================================================================
-* outp_x falls when inp is above inn. Both StrongARM outputs sit high during
-* precharge, which the NAND pair reads as hold.
+* xinp falls when inp is above inn, which sets out. Both StrongARM outputs
+* sit high during precharge, which the set-reset latch reads as hold. When a
+* low decision repeats a low one, out can pulse high for up to 6 ns (ss_cold,
+* input near the trip point) while both sides fall together, so out is read
+* at the next rising edge of the system clock, 62.5 ns after clk rises.
+* Input-referred offset: sigma 4.3 mV at tt (30 samples, driven from 85 kOhm
+* like the preamp outputs).
 
 .subckt latch VDDA VSS clk inp inn out
 
@@ -26,9 +31,9 @@ xm9    dinp  clk   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 xm10   dinn  clk   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- output buffers
-* The set-reset latch loads each side by a gate whose capacitance depends on
-* the stored state, which at ff_hot moved the decision by more than 7 mV
-* toward the last one. Equal buffers in the same state isolate it.
+* The NAND gates load each side by a gate capacitance that depends on the
+* stored state. Equal buffers, always in the same state at the clock edge,
+* give both StrongARM outputs the same load.
 xm11   bpi   xinp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm12   bpi   xinp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xm13   bni   xinn  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,7 +44,6 @@ xm17   rstb  bni   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 xm18   rstb  bni   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * ---------------------------------------------------------------- NAND set-reset latch
-* out = NAND(setb, outb), outb = NAND(rstb, out)
 xm19   out   setb  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm20   out   outb  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm21   out   setb  sout VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88

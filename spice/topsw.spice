@@ -1,51 +1,71 @@
 * ============================================================================
 * topsw.spice  boosted top-plate and hold switches with hold capacitor
 * ============================================================================
-* The gate node gate sits at vcm + VDDA (less charge sharing with the switch
-* gates) while top_samp is high and at VSS while it is low. The n-wells of the
-* three boost PMOS sit on boost, the highest node of the cell.
+* While top_samp is high, gate sits at about vcm + 0.75 VDDA: xcb carries
+* VDDA, and charge sharing with the gate load takes a sixth of both VDDA and
+* the lift of base to vcm. The boost stays below vcm + VDDA on purpose, so
+* that a top plate 0.5 V below vcm at a closing edge is still within 1.98 V
+* of gate at ff_hot.
+*
+* In power-down (top_samp high, vcm at VSS) xmpre slowly tops xcb up to the
+* full VDDA, so gate sits near VDDA. Until the first opening edge after
+* wake-up, gate then rides up to VDDA above vcm (1.89 V at ff_hot), and the
+* top plate must not fall more than 0.09 V below vcm.
+*
+* The n-wells of the boost PMOS sit on boost, the highest node of the cell.
 
 .subckt topsw VDDA VSS vcm top hold top_samp
 
 * ---------------------------------------------------------------- top_samp inverter
-xmin   sampb top_samp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88    $ L = 0.5 um: 0.2 uA less leakage at ff_hot
-xmip   sampb top_samp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ L = 0.5 um: 0.2 uA less leakage at ff_hot
-xcsb   sampb VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1                                          $ 50 fF, keeps the Miller kick of a fast top_samp edge off the rails
+xmin   sampb top_samp VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.65 l=0.5  ad=0.19 as=0.19 pd=1.88 ps=1.88   $ L = 0.5 um: an L = 0.15 um pair leaks 0.2 uA at ff_hot
+xmip   sampb top_samp VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A fast top_samp edge kicks sampb beyond the rails through the inverter's
+* Miller capacitance. The load keeps the kick under 40 mV.
+xcsb   sampb VSS  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1                                            $ 50 fF
 
 * ---------------------------------------------------------------- boost capacitor
-xcb    boost base sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1                                                $ 0.17 pF
-* The long, narrow pull-down lets gate fall before base, so that xmtn never
-* sees gate at boost with base at VSS.
-xmbot  base  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ base to VSS in about 5 ns
-xmpre  VDDA  gate  boost boost sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ recharges boost to VDDA in the off phase, 3 ns
+xcb    boost base sky130_fd_pr__cap_mim_m3_1 w=9   l=9   mult=1                                            $ 0.17 pF, about 5x the load on gate
+xcbase base  VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mult=1                                            $ 0.1 pF, holds the dip of base under 0.1 V at the closing edge
+xmpre  VDDA  gate boost boost sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ recharges boost to VDDA in 3 ns
+* Slow on purpose: gate must fall before base, or xmtn would see boost on
+* its gate with its source at VSS.
+xmbot  base  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42          $ base to VSS in about 5 ns
 
 * ---------------------------------------------------------------- base to vcm
-* Driven from gate, so that base lifts only once boost is on gate.
-xmtn   vcm   gate  base VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ feeds base while xmon charges gate
+* xmtn is driven from gate, so that base rises only after boost has reached
+* gate. With top_samp held high from power-up there is no closing edge, and
+* base could float near 0.6 VDDA and keep xmon off for good. xmbl gives base
+* a path to vcm then, 50 times slower than xmon on gate.
+xmtn   vcm   gate     base VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ feeds base while xmon charges gate
+xmbl   vcm   top_samp base VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- boost to gate
-xmon   gate  pgate boost boost sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ connects boost to gate in the on phase
-xmpgn  pgate top_samp base VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls pgate to base, beats xmpgp at the on edge
-xmpgh  pgate gate  base VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds pgate on base once gate is up
-xmpgp  pgate gate  boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xmon off while gate is low
+xmon   gate  pgate    boost boost sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 0.5 ns on gate, slow enough for xmtn to hold base
+xmpgn  pgate top_samp base  VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26      $ turns xmon on at the closing edge
+xmpgh  pgate gate     base  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ holds pgate on base once gate is up
+xmpgv  pgate top_samp VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ holds xmon off while top_samp is low
 
 * ---------------------------------------------------------------- gate pull-down
-* The cascode keeps the pull-down within 1.98 V while gate is at vcm + VDDA.
-xmcas  gate  VDDA  mid  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ cascode, Vds under VDDA
-xmdis  mid   sampb VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ beats xmon while pgate rises
+* The cascode keeps the pull-down within VDDA while gate is above it. Its
+* width keeps mid up until gate has fallen.
+xmcas  gate  VDDA  mid VSS    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdis  mid   sampb VSS VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gate to VSS in about 1 ns
 
 * ---------------------------------------------------------------- top switch
-* Six units of the hold switch, for the same RC on 6.2 pF as on 1.03 pF.
-* Standard Vt and L = 1 um keep the off current at junction level.
-xmt1   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ unit, 10 kOhm at ss_cold
-xmt2   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6   top  gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Six units of the hold switch, for equal RC on 6.2 pF and on 1.2 pF, so
+* that injection and vcm drift are common to top and hold. Standard Vt and
+* L = 1 um keep the off current at junction level (0.09 nA at ff_hot).
+* gmid_nfet_01v8_ss_cold, L = 1, VSB = 0.8 V: Vth 0.84 V, which leaves the
+* 1.26 V boost 0.42 V of overdrive and the top plate a 5 ns time constant.
+xmt1   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- hold switch and capacitor
-xmh    hold gate vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ unit, 10 kOhm at ss_cold
-xch    hold VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 mult=1                                          $ 1.0 pF, with the preamp input 1/6 of the top node
+xmh    hold  gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58          $ one unit
+xch    hold  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 mult=1                                          $ 1.0 pF, with wire and preamp input 1.2 pF
 
 .ends topsw

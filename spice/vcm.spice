@@ -14,7 +14,10 @@ xmfp   fastb fast VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.1
 
 * ---------------------------------------------------------------- slow divider
 * 23 segments of 0.35 x 28 um res_high_po, 26.4 kOhm each
-xmsh   stop pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=1    ad=0.87 as=0.87 pd=6.6 ps=6.6           $ header, 4 kOhm against 290 kOhm; long for its power-down leakage
+xmsh   stop pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5  ad=0.58 as=0.58 pd=4.6 ps=4.6           $ header, 3 kOhm against 290 kOhm; 0.5 um for its power-down leakage
+* The header's channel charge would throw the divider's top 2 V past the rails
+* at each pd edge; 0.5 pF holds it within 0.1 V.
+xcsh   stop VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
 xrs01  stop s01  VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xrs02  s01  s02  VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xrs03  s02  s03  VSS sky130_fd_pr__res_high_po w=0.35 l=28
@@ -66,6 +69,9 @@ xrf21  f20  f21  VSS sky130_fd_pr__res_high_po w=2.85 l=28
 xrf22  f21  f22  VSS sky130_fd_pr__res_high_po w=2.85 l=28
 xrf23  f22  ffoot VSS sky130_fd_pr__res_high_po w=2.85 l=28
 xmff   ffoot fast VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5  ad=0.87 as=0.87 pd=6.6 ps=6.6           $ footer, about the header's resistance
+* as at the slow header, against the switches' channel charge at each edge
+xcfh   ftop  VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
+xcff   ffoot VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
 
 * ---------------------------------------------------------------- power-down clamp and decoupling
 xmpd   vcm pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4          $ pulls vcm to VSS in power-down
