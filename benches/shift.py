@@ -35,6 +35,7 @@ WAKE = 1.0e-6
 SETTLE_READ = 100e-9
 TOP_RESAMPLE = 1.0e-6
 CLEAR_WAIT = 250e-9
+BOOST_CHARGE = 20e-9
 ALPHA_SANITY = (55.0, 67.0)
 SIGNALS = ["pd", "fast", "track", "drv_en", "top_samp", "shift_dn"] + [f"dac{bit}" for bit in reversed(range(10))]
 
@@ -123,7 +124,10 @@ def plan(rntc):
     timeline = Timeline()
     timeline.set(0.0, "fast", 1)
     timeline.set(0.0, "drv_en", 1)
-    timeline.set(0.0, "top_samp", 1)
+
+    # The operating point is taken with top_samp low, so that the top switch's
+    # boost capacitor starts charged, as it is after any conversion.
+    timeline.set(BOOST_CHARGE, "top_samp", 1)
     timeline.set_code(0.0, code)
     timeline.set(WAKE - PERIOD, "fast", 0)
     reads = {}

@@ -16,10 +16,9 @@
 * ---------------------------------------------------------------- track inverters
 xmi1n  trackb  track   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum
 xmi1p  trackb  track   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9  $ minimum
-xmi2n  trackd1 track   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ long: slow copy of track
-xmi2p  trackd1 track   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ long
-xmi3n  trackd  trackd1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ long
-xmi3p  trackd  trackd1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ long
+* slow copy of track: 200 kOhm into 50 fF, about 10 ns
+xrd    track  trackd VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xcd    trackd VSS    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=1                                    $ 50 fF
 * qgnd = nor(track, trackd): falls at once when track rises, rises late after it falls
 xmq1p  qo      track   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.3 ps=2.3  $ nor2 stack
 xmq2p  qgnd    trackd  qo   VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.3 ps=2.3  $ nor2 stack
@@ -30,8 +29,7 @@ xmq2n  qgnd    trackd  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xcb    p q sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1                                          $ 250 fF, 6x the boosted node with the resistor
 xmqn   q     qgnd   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ Q to VSS while precharging
 xmsq   vin   gi     q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ Q to vin while tracking; only Cb's parasitic flows
-xmpc1  VDDA  track  pm   p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ precharge, off from the track edge
-xmpc2  pm    gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ precharge, off once gboost reaches P
+xmpc   VDDA  gi     p    p    sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ precharge; holds P while gi charges, so Q is never light
 
 * ---------------------------------------------------------------- gate connection
 xmpg   gi    h      p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ fast inner loop, so Cb keeps its charge

@@ -1,17 +1,13 @@
 * ============================================================================
 * topsw.spice  boosted top-plate and hold switches with hold capacitor
 * ============================================================================
-* While top_samp is high, gate sits at about vcm + 0.75 VDDA: xcb carries
-* VDDA, and charge sharing with the gate load takes a sixth of both VDDA and
-* the lift of base to vcm. The boost stays below vcm + VDDA on purpose, so
-* that a top plate 0.5 V below vcm at a closing edge is still within 1.98 V
-* of gate at ff_hot.
-*
-* In power-down (top_samp high, vcm at VSS) xmpre slowly tops xcb up to the
-* full VDDA, so gate sits near VDDA. Until the first opening edge after
-* wake-up, gate then rides up to VDDA above vcm (1.89 V at ff_hot), and the
-* top plate must not fall more than 0.09 V below vcm.
-*
+* While top_samp is high, gate sits at about vcm + 0.9 VDDA: xcb carries
+* VDDA, and charge sharing with the gate load takes a tenth of it. At ss_cold
+* that leaves the switches 0.5 V of overdrive with vcm on the source and the
+* body effect counted. The logic closes the switches only after the pre-load,
+* with the top plate within a few LSB of vcm, so gate never sees more than
+* 1.98 V to top or vcm.
+
 * The n-wells of the boost PMOS sit on boost, the highest node of the cell.
 
 .subckt topsw VDDA VSS vcm top hold top_samp
@@ -24,7 +20,7 @@ xmip   sampb top_samp VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 
 xcsb   sampb VSS  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1                                            $ 50 fF
 
 * ---------------------------------------------------------------- boost capacitor
-xcb    boost base sky130_fd_pr__cap_mim_m3_1 w=9   l=9   mult=1                                            $ 0.17 pF, about 5x the load on gate
+xcb    boost base sky130_fd_pr__cap_mim_m3_1 w=18  l=18  mult=1                                            $ 0.66 pF, about 10x the load on gate
 xcbase base  VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mult=1                                            $ 0.1 pF, holds the dip of base under 0.1 V at the closing edge
 xmpre  VDDA  gate boost boost sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ recharges boost to VDDA in 3 ns
 * Slow on purpose: gate must fall before base, or xmtn would see boost on

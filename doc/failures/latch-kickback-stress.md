@@ -1,0 +1,9 @@
+# Latch kickback lifts the preamplifier outputs above VDDA
+
+The device-stress row of the channel bench found 2.55 V across the preamplifier's input pair at ff_hot (outn minus tail). With the preamplifier saturated by a large trial (outn at VDDA through its 90 kOhm load), the StrongARM latch precharges at the falling cmp_clk edge. Its input pair's source and drains rise by more than 1 V, and their gate capacitance lifts outn to 3.08 V for about 10 ns. The same edge puts up to 3 V on the latch input gates.
+
+Tried, on the comparator bench at ff_hot and ss_cold:
+- Without the precharge devices on the latch's inner drains, outn peaked at 2.62 V. Decision times were unchanged.
+- With 40 fF more on each preamplifier output as well, outn peaked at 2.39 V, but the preamplifier time constant grew to 6.4 ns at ss_cold, over its 5 ns budget.
+
+Neither change was kept. The fix still to be made is an isolating stage or a smaller latch pair with more preamplifier gain. Until then the row device_stress is listed in signoff/pending with its figures.
