@@ -48,7 +48,8 @@ pending:
 # ---------------------------------------------------------------- demonstration
 demo: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/demo.log
-	@grep -h '^\* code' build/signoff/ntcsar.sim.channel/spec/channel/*/run.log 2>/dev/null || true
+	@for run in build/signoff/ntcsar.sim.channel/spec/channel/tt_*; do \
+	    echo "$$run"; grep -h '^\* code' "$$run/post.log"; done
 
 tables:
 	$(PYTHON) tables/make_tables.py

@@ -220,6 +220,17 @@ module ntcsar_ctrl_tb;
     // ------------------------------------------------------------------------
 
     // Entered 10 ns after the edge that put out the last code.
+    // pd rises 30 ns after the given number of rising edges, while the
+    // caller goes on
+    task automatic request_pd_after(input int edges);
+        fork
+            begin
+                repeat (edges) @(posedge clk);
+                #30 pd = 1'b1;
+            end
+        join_none
+    endtask
+
     task automatic power_down_entry();
         int      kept = expect_preload;
         levels_t want;
@@ -309,23 +320,13 @@ module ntcsar_ctrl_tb;
 
         // power-down asserted in cycle 10 of a shifted conversion
         vin = 700;
-        fork
-            begin
-                repeat (10) @(posedge clk);
-                #30 pd = 1'b1;
-            end
-        join_none
+        request_pd_after(10);
         convert(0, 1'b0);
         check(last_shifted && expect_preload == 700, "pre-load 700 kept after shifted 761");
         power_down_entry();
 
         // power-down asserted while the wake-up conversion tracks
-        fork
-            begin
-                repeat (9) @(posedge clk);
-                #30 pd = 1'b1;
-            end
-        join_none
+        request_pd_after(9);
         vin = 455;
         wake_up(1'b0);
         power_down_entry();
@@ -333,12 +334,7 @@ module ntcsar_ctrl_tb;
         // wake-up pre-loads the kept code, a shifted code less alpha
         vin = 200;
         wake_up(1'b0);
-        fork
-            begin
-                repeat (10) @(posedge clk);
-                #30 pd = 1'b1;
-            end
-        join_none
+        request_pd_after(10);
         convert(0, 1'b0);
         check(last_shifted && last_code == 261 && expect_preload == 200, "shifted 261 kept as 200");
         power_down_entry();

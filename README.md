@@ -66,7 +66,49 @@ The channel's ports are given in the following table.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below are from the schematic: transistors of the kit with
+junction areas and estimated wire loads, no layout. They come from one run of
+`signoff run signoff/ntcsar.toml` on commit ebbfcca, on 2026-12-20. The worst
+value over the corners and levels that the row covers is given.
+
+The following table gives the locked rows of the specification.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| convert_typical, conversion error | 1.5 LSB | 1.30 LSB | tt, 5 % | met |
+| convert_corners, conversion error | 2.5 LSB | 2.30 LSB | ss_cold, 5 % | met |
+| wakeup, release to a settled code | 5 us | 2.75 us | every corner | met |
+| active_current, VDDA and VREF | 120 uA | 20.3 uA | tt, 50 % | met |
+| powerdown_current, VDDA and VREF | 3 uA | 0.042 uA | ff_hot | met |
+| bias_startup, to 2 % of final current | 1 us | 0.19 us | ss_cold | met |
+| comparator_decision, 0.5 LSB overdrive | 40 ns | 4.2 ns | ss_cold | met |
+| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.88 to 4.12 mV | tt | met |
+| alpha_variation, 5 to 89 % | 0.05 LSB | 0.032 LSB | ss_cold | met on the schematic DAC; the row is for the extracted DAC |
+| alpha_agreement, usersmile_inl | 0.25, 0.3 LSB | | | model not built |
+| dnl_mismatch, sndr (stretch) | 0.5 LSB, 58 dB | | | model not built |
+| logic and flow rows | | | | not built |
+
+The following table gives the project's own rows.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| device_stress, any two of gate, source, drain | 1.98 V | 2.55 V | ff_hot, 89 % | missed, preamplifier input pair |
+| powerdown_stress | 1.98 V | 2.70 V | ff_hot, full scale | missed, same cause |
+| powerdown_top_min, top plate during the entry | -0.1 V | 0.0 V | ss_cold | met |
+| topsw_leakage | 0.5 nA | 0.09 nA | ff_hot | met |
+| break_before_make, drv_en and track overlap | 0 ns | 0 ns | every corner | met |
+
+From the second pair on, every shifted code sits exactly 61 codes above the
+plain code before it, at every level and corner (for example 747 and 808 at
+27 %, tt). The first pair after wake-up differs by 59 to 62 codes, because the
+first plain code is up to 2 codes off. That first code sets the worst
+conversion error at 5 %. The shift bench reads alpha
+as 58.6 to 58.9 LSB with its definition, a top-plate step of 61 units against
+the step of all 1024 sampling plates measured upward from vcm. The difference
+from 61 is the top plate's nonlinear load, which the conversions do not see,
+because each trial ends with the top plate back at vcm. The missed stress rows
+and their cause are described in doc/failures/latch-kickback-stress.md, and
+every open item is in signoff/pending.
 
 ## 3. Sign-off
 
@@ -90,4 +132,20 @@ make test           # the test command: unit tests, logic testbench, signoff run
 `make demo` converts at the typical corner at the five levels and prints the
 plain and shifted codes, and `make tables` rebuilds the sizing tables.
 
-CPU_TABLE
+## 5. CPU time
+
+The whole signoff run took 12.8 minutes on 8 cores and 78 CPU minutes, against
+the plan's budget of 80. The following table gives the CPU minutes of each
+bench in that run. The longest single run is the shift command at one corner,
+7.8 minutes, which runs its five levels one after another.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| channel | 11 | 32.2 |
+| shift | 3 | 22.8 |
+| powerdown | 7 | 14.9 |
+| offset | 30 | 7.4 |
+| logic_smoke | 3 | 0.7 |
+| bias, comparator, topsw_leak | 5 | 0.2 |
+
+On a machine with 2 cores the same run takes about 40 minutes.

@@ -7,3 +7,5 @@ Tried, on the comparator bench at ff_hot and ss_cold:
 - With 40 fF more on each preamplifier output as well, outn peaked at 2.39 V, but the preamplifier time constant grew to 6.4 ns at ss_cold, over its 5 ns budget.
 
 Neither change was kept. The fix still to be made is an isolating stage or a smaller latch pair with more preamplifier gain. Until then the row device_stress is listed in signoff/pending with its figures.
+
+A third try put a PMOS clamp (1/0.25 um, gate and drain on VDDA) on each preamplifier output. At ff_hot outn still reached 2.96 V, because the kick is over within about 1 ns, and the clamps' leakage halved the preamplifier gain to 4.2. It was not kept either.
