@@ -42,27 +42,32 @@ The following table lists the findings of the first review.
        same run normalises it.
      - benches/shift.py builds exactly that sequence; tests/test_shift.py
        checks the arithmetic, the read codes and the shift plate at each read.
-       The 0.5 fF b9 coupling run, the 62-unit run and the reltol convergence
-       check are not run yet.
+       The row alpha_variation reads 0.023 to 0.032 LSB on the schematic DAC.
+       reltol 1e-4 against 1e-5 was run once at ss_cold on three levels, on
+       an earlier version of the bench: the reads agreed within 20 uV
+       (0.014 LSB). The 0.5 fF b9 coupling run and the 62-unit run are not
+       run yet.
    * - D3
      - Headroom at ss, -40 C, 1.62 V computed with thresholds 0.1 V too low.
      - Serious
      - Standard-Vt long-channel top and hold switches with boosted gates; LVT
        pair of 40 um^2 in weak inversion; vcm at 0.52 VDDA.
-     - Bench comparator prints tail_margin_v at each corner. The switch's
-       Vgs - Vth at the sampling edge is not yet printed by the channel bench.
+     - Bench comparator prints tail_margin_v: 0.19 V at ss_cold. The top
+       switch's gate sits about 0.9 VDDA above vcm; its Vgs - Vth at the
+       sampling edge is not yet printed by the channel bench.
    * - D4
      - An LVT top switch leaks alpha away at ff, 125 C.
      - Serious
      - Standard-Vt, L = 1 um top and hold switches.
-     - Row topsw_leakage (bench topsw_leak, top at VCM +- 0.8 V, ff_hot).
-       The shift bench runs at ff_hot.
+     - Row topsw_leakage (bench topsw_leak, top at VCM +- 0.8 V, ff_hot):
+       0.09 nA. The shift bench at ff_hot reads alpha_pp 0.023 LSB.
    * - D5
      - The offset budget did not close with a 15 um^2 pair.
      - Serious
      - 40 um^2 pair, latch sigma under 8 mV, preamp gain 8 or more.
-     - Row offset (bench offset, 30 samples). The 300-sample run and the
-       latch-alone mismatch run are not run yet.
+     - Row offset (bench offset, 30 samples): -4.88 to 4.12 mV. The latch
+       alone gave a sigma of 4.3 mV on 30 samples of a development bench. The
+       300-sample run is not run yet.
    * - D6
      - USER-SMILE at four hits a code cannot meet 0.3 LSB.
      - Serious
@@ -84,13 +89,18 @@ The following table lists the findings of the first review.
      - Ordered entry: finish the conversion, pre-load, close top and hold,
        clear the plates MSB first, then pd_a.
      - Bench powerdown asserts PD in cycle 7 of a shifted conversion at 89
-       percent; rows powerdown_top_min and powerdown_stress. Reset is not
+       percent and at full scale. Row powerdown_top_min is met (the top plate
+       stays at or above 0 V). Row powerdown_stress is missed by the
+       preamplifier's input pair (latch kickback, listed). Reset is not
        ordered (signoff/pending: reset_entry).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate
      - gboost rises over 10 ns or more; cascoded pull-downs.
      - Row device_stress on the channel bench (every device, every corner).
+       The bootstrap's own devices are now below the worst pair, which is
+       the preamplifier's input pair (2.55 V at ff_hot, latch kickback,
+       listed in signoff/pending).
    * - D10
      - The fault meant to move a model figure moved none.
      - Moderate
@@ -139,8 +149,9 @@ case, what was done and the run that covers it.
      - The conversion is finished and pre-loaded before the top switch
        closes; fast is raised; the plates are cleared one bit a cycle, MSB
        first, with the top switch closed.
-     - Bench powerdown (PD in cycle 7, 89 percent, ff_hot): rows
-       powerdown_top_min and powerdown_stress.
+     - Bench powerdown (PD in cycle 7, 89 percent and full scale, every
+       corner): powerdown_top_min met, powerdown_stress missed by the
+       preamplifier's input pair, as in D8.
    * - R2-2
      - A shifted code below 61 pre-loads a wrapped code (1020) and lifts the
        top plate to 2.8 V.
@@ -161,7 +172,7 @@ case, what was done and the run that covers it.
      - Moderate
      - CLK must run until READY falls; READY falls when the entry is done.
      - Bench powerdown stops the clock 1 us after READY falls and reads the
-       current after that.
+       current after that: 0.042 uA at ff_hot.
    * - R2-5
      - The USER-SMILE row runs eight times the specified record.
      - Moderate
