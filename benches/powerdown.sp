@@ -11,7 +11,6 @@ ntcsar channel: power-down entry in mid-conversion and power-down current
 .param t_release=250n
 .param t_pd={t_release+2.75u+7*125n+30n}
 .param t_clkstop=7.5u
-.param t_stop=14u
 
 * ---------------------------------------------------------------- supplies and reference
 vdda   vdda   0 {vdd}

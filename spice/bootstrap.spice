@@ -5,15 +5,15 @@
 * Cb (cap_mim_m3_1, 250 fF) is charged to VDDA while track is low. The inner
 * gate node gi boosts fast, so that Cb loses no charge through the devices
 * that change state with it, and gboost follows gi through a poly resistor.
-* Each pull-down is a three-device stack whose top gate rides on the boosted
-* plate, which keeps every drain-source below VDDA while the gate sits at
-* vin + VDDA.
+* Each pull-down is a three-device stack whose top device follows the node
+* it discharges (its gate on P, or on gboost itself), which keeps every
+* drain-source below VDDA while the gate sits at vin + VDDA.
 * Q is released as soon as track rises and grounded only after gboost has
 * fallen below vin, so the vin switch never conducts into a grounded Q.
 
 .subckt bootstrap VDDA VSS vin track gboost
 
-* ---------------------------------------------------------------- track inverters
+* ---------------------------------------------------------------- track inverter and delay
 xmi1n  trackb  track   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum
 xmi1p  trackb  track   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9  $ minimum
 * slow copy of track: 200 kOhm into 50 fF, about 10 ns
@@ -33,7 +33,7 @@ xmpc   VDDA  gi     p    p    sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0
 
 * ---------------------------------------------------------------- gate connection
 xmpg   gi    h      p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ fast inner loop, so Cb keeps its charge
-xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ weak: H to P while gboost is low, loses to the kick
+xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ weak: H to P while gi is low, loses to the kick
 xmhq1  h     k      q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ kick: H to Q at track rise
 * k follows track between VDDA and Q, so the kick device's gate sits on Q
 * while H returns to the boosted P after tracking.
