@@ -9,3 +9,5 @@ Tried, on the comparator bench at ff_hot and ss_cold:
 Neither change was kept. The fix still to be made is an isolating stage or a smaller latch pair with more preamplifier gain. Until then the row device_stress is listed in signoff/pending with its figures.
 
 A third try put a PMOS clamp (1/0.25 um, gate and drain on VDDA) on each preamplifier output. At ff_hot outn still reached 2.96 V, because the kick is over within about 1 ns, and the clamps' leakage halved the preamplifier gain to 4.2. It was not kept either.
+
+A fourth try added neutralising capacitors from the latch clock to each latch input, so that the clock's falling edge pulls the inputs down as the precharge kicks them up. With 9 fF each, outn still peaked at 2.69 V at ff_hot. With 22 fF each it peaked at 2.32 V, but the rising clock edge then lifted both inputs to 2.04 V at ss_cold, the decision there slowed to 12.8 ns, and the preamplifier time constant reached 5.2 ns. This change was not kept either.
