@@ -2,11 +2,11 @@
 * topsw.spice  boosted top-plate and hold switches with hold capacitor
 * ============================================================================
 * While top_samp is high, gate sits at about vcm + 0.9 VDDA: xcb carries
-* VDDA, and charge sharing with the gate load takes a tenth of it. At ss_cold
-* that leaves the switches 0.5 V of overdrive with vcm on the source and the
-* body effect counted. The logic closes the switches only after the pre-load,
-* with the top plate within a few LSB of vcm, so gate never sees more than
-* 1.98 V to top or vcm.
+* VDDA, and charge sharing with the gate load takes a tenth of it (gate sits
+* 1.50 V above vcm at ss_cold, 1.74 V at ff_hot, on a development bench of this
+* cell alone). The logic closes the switches only after the pre-load,
+* with the top plate within a few LSB of vcm, so that gate stays about
+* 0.9 VDDA from both top and vcm.
 
 * The n-wells of the boost PMOS sit on boost, the highest node of the cell.
 
