@@ -9,7 +9,7 @@ CONFIG  := signoff/ntcsar.toml
 CELLS   := bias vcm bootstrap cdac_drivers cdac_array topsw preamp latch ctrl_buf
 NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 
-.PHONY: all build stress test unit signoff pending demo tables clean
+.PHONY: all build stress test unit signoff pending demo tables alpha-known clean
 
 all: build
 
@@ -53,6 +53,26 @@ demo: build
 
 tables:
 	$(PYTHON) tables/make_tables.py
+
+# ---------------------------------------------------------------- recorded runs
+# Known answers of the shift bench on the schematic array: 61 and 62 shift
+# units at three corners, and a reltol of 1e-5 against the default 1e-4.
+KNOWN   := build/alpha-known
+CORNERS := tt ss_cold ff_hot
+
+alpha-known: build
+	@mkdir -p $(KNOWN)/array62
+	$(PYTHON) spice/cdac_array.py --shift 62 $(KNOWN)/array62/cdac_array.spice
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) shift --schematic --corner $$corner --out $(KNOWN)/units61_$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) shift --schematic --corner $$corner -D array=$(KNOWN)/array62 \
+	        --out $(KNOWN)/units62_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) shift --schematic --corner tt -D shift_reltol=1e-5 --out $(KNOWN)/reltol
+	$(PYTHON) benches/alpha_record.py doc/alpha-known-answer.md $$(git rev-parse --short HEAD) \
+	    $(foreach corner,$(CORNERS),"61 units=$(KNOWN)/units61_$(corner)") \
+	    $(foreach corner,$(CORNERS),"62 units=$(KNOWN)/units62_$(corner)") \
+	    "61 units, reltol 1e-5=$(KNOWN)/reltol"
 
 clean:
 	rm -rf build

@@ -6,15 +6,21 @@
 
 At each level one plain and one shifted conversion run through their real
 trial sequences from their real previous state. The DAC is then set to the
-same code C in both, with only the shift plate different, and the top plate is
-read against the hold node before any pre-load. The step of the top plate
-when all 1024 sampling plates move by VREF is measured in the same run, in
-two halves so that the top plate stays inside the rails:
+same code R = C + 61 in both (C the plain result), with only the shift plate
+different, and the top plate is read against the hold node before any
+pre-load. In the plain state the DAC then steps from R to C, which moves the
+top plate over the same span and in the same direction as the shift, so the
+top plate's nonlinear load drops out of the ratio:
 
-    alpha = 1024 (Vd_plain - Vd_shifted) / step_1024,  Vd = V(top) - V(hold)
+    alpha = W (Vd(R, plain) - Vd(R, shifted)) / (Vd(R, plain) - Vd(C, plain))
+
+with Vd = V(top) - V(hold) and W the weight of the step R to C in mean LSB
+units, from an AC run of the array netlist at the same corner (exactly 61 on
+the schematic array).
 
 Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF, and prints alpha_pp_lsb.
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF, and prints alpha at each level,
+alpha_mean_lsb and alpha_pp_lsb.
 """
 
 import argparse
@@ -33,9 +39,9 @@ PERIOD = 125e-9
 EDGE = 1e-9
 WAKE = 1.0e-6
 SETTLE_READ = 100e-9
-TOP_RESAMPLE = 1.0e-6
-CLEAR_WAIT = 250e-9
 BOOST_CHARGE = 20e-9
+AC_HZ = 1e6
+GROUPS = [f"bot{bit}" for bit in reversed(range(10))] + ["botd", "bots"]
 ALPHA_SANITY = (55.0, 67.0)
 SIGNALS = ["pd", "fast", "track", "drv_en", "top_samp", "shift_dn"] + [f"dac{bit}" for bit in reversed(range(10))]
 
@@ -97,8 +103,8 @@ class Timeline:
         return " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
 
 
-def conversion(timeline, start, x, shifted, preload, read_code):
-    """One conversion from cycle 0 at start; returns (read time, next cycle 0, result)."""
+def conversion(timeline, start, x, shifted, preload):
+    """One conversion from cycle 0 at start; returns (end of the b0 trial, result)."""
     half = PERIOD / 2
     timeline.set_code(start, preload)
     timeline.set(start, "shift_dn", 0)
@@ -112,15 +118,21 @@ def conversion(timeline, start, x, shifted, preload, read_code):
     timeline.set(start + 6 * PERIOD, "shift_dn", shifted)
     for index, trial in enumerate(trials):
         timeline.set_code(start + (6 + index) * PERIOD, trial)
-    end = start + 16 * PERIOD
-    timeline.set_code(end, read_code)
-    return end + SETTLE_READ, end + 2 * PERIOD, result
+    return start + 16 * PERIOD, result
+
+
+def read_code(x):
+    """Code R at which both conversions are read: the plain result plus 61."""
+    return sar_trials(x)[1] + ALPHA_UNITS
 
 
 def plan(rntc):
-    """Control timeline and read times for one level."""
+    """Control timeline, read times and stop time for one level."""
     x = ideal_input(rntc)
     code = sar_trials(x)[1]
+    high = read_code(x)
+    if high > 1023:
+        raise BenchError(f"level {x:.1f} LSB leaves no room for the read code")
     timeline = Timeline()
     timeline.set(0.0, "fast", 1)
     timeline.set(0.0, "drv_en", 1)
@@ -131,29 +143,20 @@ def plan(rntc):
     timeline.set_code(0.0, code)
     timeline.set(WAKE - PERIOD, "fast", 0)
     reads = {}
-    reads["plain"], start, plain = conversion(timeline, WAKE, x, False, code, code)
-    reads["shifted"], start, _ = conversion(timeline, start, x, True, plain, code)
 
-    # normalisation: 512 units, then 511 more, each from a fresh top sample
-    # with vcm in its fast mode. The read code is cleared MSB first with the
-    # top switch closed, so the top plate never leaves the rails.
-    timeline.set(start, "top_samp", 1)
-    timeline.set(start, "fast", 1)
-    for index, bit in enumerate(reversed(range(10))):
-        code &= ~(1 << bit)
-        timeline.set_code(start + CLEAR_WAIT + index * PERIOD, code)
-    start += CLEAR_WAIT + 10 * PERIOD
-    for name, before, after in (("low", 0, 512), ("high", 512, 1023)):
-        timeline.set_code(start, before)
-        timeline.set(start, "top_samp", 1)
-        timeline.set(start, "fast", 1)
-        timeline.set(start + TOP_RESAMPLE, "top_samp", 0)
-        timeline.set(start + TOP_RESAMPLE, "fast", 0)
-        reads[f"{name}_before"] = start + TOP_RESAMPLE + SETTLE_READ
-        timeline.set_code(start + TOP_RESAMPLE + SETTLE_READ + PERIOD / 2, after)
-        reads[f"{name}_after"] = start + TOP_RESAMPLE + 2 * SETTLE_READ + PERIOD
-        start = reads[f"{name}_after"] + PERIOD
-    return timeline, reads, start
+    # plain: read at R, then step to C in the same state
+    end, plain = conversion(timeline, WAKE, x, False, code)
+    timeline.set_code(end, high)
+    reads["plain"] = end + SETTLE_READ
+    timeline.set_code(reads["plain"] + PERIOD / 2, code)
+    reads["step"] = reads["plain"] + PERIOD / 2 + SETTLE_READ
+    start = reads["step"] + PERIOD
+
+    # shifted: read at R
+    end, _ = conversion(timeline, start, x, True, plain)
+    timeline.set_code(end, high)
+    reads["shifted"] = end + SETTLE_READ
+    return timeline, reads, reads["shifted"] + PERIOD / 2
 
 
 # ---------------------------------------------------------------- deck
@@ -204,6 +207,7 @@ def deck(rntc, vdd, vref, header, netlist, reltol):
 
 
 MEASURE = re.compile(r"^\s*(read_\w+)\s*=\s*([-+0-9.eE]+)")
+WEIGHT = re.compile(r"^\s*weight_(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
 def parse_reads(text):
@@ -212,19 +216,65 @@ def parse_reads(text):
         match = MEASURE.match(line)
         if match:
             reads[match.group(1)[5:]] = float(match.group(2))
-    wanted = {"plain", "shifted", "low_before", "low_after", "high_before", "high_after"}
-    missing = wanted - reads.keys()
+    missing = {"plain", "step", "shifted"} - reads.keys()
     if missing:
         raise BenchError(f"measures missing: {' '.join(sorted(missing))}")
     return reads
 
 
-def alpha_lsb(reads):
-    step = (reads["low_after"] - reads["low_before"]) + (reads["high_after"] - reads["high_before"])
-    step_1024 = step * 1024 / 1023
-    if not step_1024 > 0:
-        raise BenchError(f"top-plate step {step_1024:.4g} V is not positive")
-    return 1024 * (reads["plain"] - reads["shifted"]) / step_1024
+def alpha_lsb(reads, step_units):
+    step = reads["plain"] - reads["step"]
+    if not step > 0:
+        raise BenchError(f"top-plate step {step:.4g} V is not positive")
+    return step_units * (reads["plain"] - reads["shifted"]) / step
+
+
+# ---------------------------------------------------------------- group weights
+def weight_deck(header, netlist):
+    """AC deck of the array alone: each group driven in turn, top held at ground."""
+    plates = " ".join(GROUPS)
+    lines = [
+        "array group weights",
+        f".include {header}",
+        f".include {netlist}",
+        "vtop top 0 0",
+    ]
+    lines += [f"vg_{group} {group} 0 dc 0 ac 0" for group in GROUPS]
+    lines += [f"xarray top {plates} cdac_array", ".control"]
+    for group in GROUPS:
+        lines += [
+            f"alter @vg_{group}[acmag] = 1",
+            f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+            f"let weight = abs(imag(i(vtop))) / (2 * pi * {AC_HZ:g})",
+            f'echo "weight_{group} = $&weight"',
+            f"alter @vg_{group}[acmag] = 0",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_weights(text):
+    weights = {}
+    for line in text.splitlines():
+        match = WEIGHT.match(line)
+        if match:
+            weights[match.group(1)] = float(match.group(2))
+    missing = set(GROUPS) - weights.keys()
+    if missing:
+        raise BenchError(f"group weights missing: {' '.join(sorted(missing))}")
+    if not all(value > 0 for value in weights.values()):
+        raise BenchError("a group weight is not positive")
+    return weights
+
+
+def step_weight(weights, high, low):
+    """Charge of the DAC step from code high to code low, in mean LSB units."""
+    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
+    moved = 0.0
+    for bit in range(10):
+        change = ((high >> bit) & 1) - ((low >> bit) & 1)
+        moved += change * weights[f"bot{bit}"]
+    return moved / unit
 
 
 def alpha_spread(alphas):
@@ -235,16 +285,23 @@ def alpha_spread(alphas):
 
 
 # ---------------------------------------------------------------- run
-def run_level(rntc, folder, environment, reltol):
-    name = f"level_{int(round(100 * ideal_input(rntc) / 1024)):02d}"
+def simulate(path):
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log').name}")
+    return result.stdout
+
+
+def run_level(rntc, folder, environment, weights, reltol):
+    x = ideal_input(rntc)
+    name = f"level_{int(round(100 * x / 1024)):02d}"
     path = folder / f"{name}.sp"
     path.write_text(deck(rntc, environment["vdd"], environment["vref"],
                          environment["header"], environment["netlist"], reltol))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise BenchError(f"ngspice failed at {name}, see {name}.log")
-    return alpha_lsb(parse_reads(result.stdout))
+    reads = parse_reads(simulate(path))
+    high = read_code(x)
+    return alpha_lsb(reads, step_weight(weights, high, high - ALPHA_UNITS))
 
 
 def main(argv):
@@ -263,9 +320,12 @@ def main(argv):
         print(f"shift: environment incomplete ({error})", file=sys.stderr)
         return 2
     try:
+        path = folder / "weights.sp"
+        path.write_text(weight_deck(environment["header"], environment["netlist"]))
+        weights = parse_weights(simulate(path))
         alphas = []
         for rntc in LEVELS_OHM:
-            alpha = run_level(rntc, folder, environment, args.reltol)
+            alpha = run_level(rntc, folder, environment, weights, args.reltol)
             percent = 100 * ideal_input(rntc) / 1024
             print(f"* alpha at {percent:4.1f} percent: {alpha:.4f} LSB")
             alphas.append(alpha)
