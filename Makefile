@@ -14,9 +14,10 @@ NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 all: build
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ---------------------------------------------------------------- build
-build: rtl stress
+build: rtl stress layout
 
 spice/cdac_array.spice: spice/cdac_array.py
 	$(PYTHON) spice/cdac_array.py $@
