@@ -52,7 +52,7 @@ vbs    ds   0    dc 0 ac 1
 
 * ---------------------------------------------------------------- whole top plate
 * top driven, every plate and the substrate at AC ground
-xtop   tall  0    0    0    0    0    0    0    0    0    0    0    0    cdac_array
+xtop   tall 0    0    0    0    0    0    0    0    0    0    0    0    cdac_array
 vtall  tall 0    dc {vtop} ac 1
 
 .control
