@@ -195,7 +195,7 @@ def deck(rntc, vdd, vref, header, netlist, reltol):
         f"xarray top {plates} botd bots cdac_array",
         "xtopsw vdda 0 vcm top hold top_samp topsw",
         "xpre vdda 0 pd nbias top hold outp outn preamp",
-        "cw_top top 0 150f",
+        "cw_top top 0 30f",
         "cw_hold hold 0 30f",
         "",
         f".tran 0.5n {stop:.6e}",

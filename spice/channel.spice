@@ -4,7 +4,8 @@
 * Included by the benches, never listed as a cell. The deck defines the model
 * ntcsar_ctrl (d_cosim running build/rtl/ntcsar_ctrl.vvp), because only the
 * deck knows the project root. Plain capacitors here are estimated wire
-* loads, to be replaced by extraction.
+* loads of the routes between blocks; the DAC array's own wiring comes with
+* its extraction.
 
 .subckt channel VDDA VDDD VSS VREF VIN CLK RST_N PD SHIFT_EN
 + DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0
@@ -76,15 +77,11 @@ xpre    VDDA VSS pd_a nbias top hold outp outn preamp
 xlatch  VDDA VSS cmp_clk outp outn cmp_out latch
 
 * ---------------------------------------------------------------- estimated wire loads
-cw_top    top    VSS 150f
+* top: from the array's edge to the top switch and preamplifier, as long as hold's route
+cw_top    top    VSS 30f
 cw_hold   hold   VSS 30f
 cw_vcm    vcm    VSS 50f
 cw_gboost gboost VSS 5f
 cw_vin    VIN    VSS 100f
-cw_bot9   bot9   VSS 60f
-cw_bot8   bot8   VSS 40f
-cw_bot7   bot7   VSS 25f
-cw_bot6   bot6   VSS 15f
-cw_bots   bots   VSS 15f
 
 .ends channel
