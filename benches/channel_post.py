@@ -2,14 +2,22 @@
 # ============================================================================
 # channel_post.py  conversion error and wake-up time of the channel bench
 # ============================================================================
-"""Read the channel bench's waveform file and print error_lsb and wake_us.
+"""Read a channel bench's waveform files and print its figures.
 
 error_lsb is the largest |code + 0.5 - x| over every code after wake-up, with
-x = 1024 rntc / (rntc + 10k) for a plain code and x + 61 for a shifted one.
-wake_us runs from PD falling through VDD/2 to the valid edge of the first code
-from which on every code lies within 2 LSB of its x.
+x = 1024 rntc / (rntc + 10k) for a plain code and x + 61 for a shifted one,
+and rntc read from rn_probe at the code's valid edge. wake_us runs from PD
+falling through VDD/2 to the valid edge of the first code from which on every
+code lies within 2 LSB of its x. first_excess_lsb is the first code's error
+beyond the largest error of the codes after it, and never below zero.
+vcm_first_mv and vcm_slope_mv_us give vcm at the first sampling instant
+(top_samp falling), against its value at the end of the record, and its
+slope over the 20 ns before that instant.
+
+With --last-release the figures count from the last of several releases.
 """
 
+import argparse
 import os
 import pathlib
 import sys
@@ -23,6 +31,8 @@ SETTLED_LSB = 2.0
 READ_DELAY_S = 60e-9
 BITS = [f"d{bit}" for bit in reversed(range(10))]
 COLUMNS = ["time", *BITS, "shifted", "valid", "pd", "rn_probe", "vdda"]
+NODE_COLUMNS = ["time", "xch.vcm", "xch.top_samp"]
+SLOPE_WINDOW_S = 20e-9
 
 
 class MeasureError(Exception):
@@ -30,7 +40,7 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------- reading
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -39,7 +49,7 @@ def read_wave(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no data")
     names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS[1:] if name not in names]
+    missing = [name for name in columns[1:] if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks the columns {' '.join(missing)}")
     rows = []
@@ -100,26 +110,60 @@ def ideal_input(rntc):
     return FULL_SCALE * rntc / (rntc + BIAS_OHM)
 
 
-def code_errors(codes, rntc):
-    x = ideal_input(rntc)
-    return [abs(code + 0.5 - (x + ALPHA_UNITS if shifted else x)) for _, code, shifted in codes]
+def code_errors(codes, wave):
+    errors = []
+    for edge, code, shifted in codes:
+        rntc = level_at(wave["time"], wave["rn_probe"], edge)
+        if not rntc > 0:
+            raise MeasureError(f"rn_probe holds no resistance at {edge:.4g} s")
+        x = ideal_input(rntc) + (ALPHA_UNITS if shifted else 0)
+        errors.append(abs(code + 0.5 - x))
+    return errors
+
+
+def first_excess(errors):
+    if len(errors) < 2:
+        raise MeasureError("a first-code excess needs two codes")
+    return max(0.0, errors[0] - max(errors[1:]))
+
+
+def vcm_at_first_sample(nodes, release):
+    """vcm's distance from its last value and its slope, at the first top_samp fall after release."""
+    time = nodes["time"]
+    swing = float(np.max(nodes["xch.top_samp"]))
+    if not swing > 0.5:
+        raise MeasureError("top_samp never rises")
+    falls = [edge for edge in falling_edges(time, nodes["xch.top_samp"], swing / 2) if edge > release]
+    if not falls:
+        raise MeasureError("no sampling instant after release")
+    when = falls[0]
+    if when - SLOPE_WINDOW_S < time[0]:
+        raise MeasureError("sampling instant too close to the record's start")
+
+    # The slope is taken over the 20 ns before the instant, because fast
+    # falls at the same clock edge and kicks vcm just after it.
+    vcm = nodes["xch.vcm"]
+    distance = level_at(time, vcm, when) - float(vcm[-1])
+    slope = (level_at(time, vcm, when) - level_at(time, vcm, when - SLOPE_WINDOW_S)) / SLOPE_WINDOW_S
+    return distance * 1e3, slope * 1e-3
 
 
 # ---------------------------------------------------------------- figures
-def evaluate(wave):
-    time = wave["time"]
+def release_time(wave, last_release=False):
     vdd = float(np.median(wave["vdda"]))
-    releases = falling_edges(time, wave["pd"], vdd / 2)
-    if len(releases) != 1:
+    releases = falling_edges(wave["time"], wave["pd"], vdd / 2)
+    if len(releases) == 0 or (len(releases) > 1 and not last_release):
         raise MeasureError(f"expected one PD release, found {len(releases)}")
-    release = releases[0]
-    rntc = float(np.median(wave["rn_probe"]))
-    if not rntc > 0:
-        raise MeasureError("rn_probe holds no resistance")
+    return releases[-1]
+
+
+def evaluate(wave, last_release=False):
+    time = wave["time"]
+    release = release_time(wave, last_release)
     codes = [entry for entry in read_codes(wave) if entry[0] > release]
     if len(codes) < 2:
         raise MeasureError(f"only {len(codes)} codes after release")
-    errors = code_errors(codes, rntc)
+    errors = code_errors(codes, wave)
     settled = None
     for index in range(len(errors)):
         if all(error <= SETTLED_LSB for error in errors[index:]):
@@ -129,15 +173,21 @@ def evaluate(wave):
     return {
         "error_lsb": max(errors),
         "wake_us": wake_us,
+        "first_excess_lsb": first_excess(errors),
         "codes": codes,
-        "rntc": rntc,
+        "release": release,
     }
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--last-release", action="store_true")
+    args = parser.parse_args(argv[1:])
+    folder = pathlib.Path(args.folder)
     try:
-        result = evaluate(read_wave(folder / "channel_wave.txt"))
+        result = evaluate(read_wave(folder / "channel_wave.txt"), args.last_release)
+        vcm_mv, slope = vcm_at_first_sample(read_wave(folder / "channel_nodes.txt", NODE_COLUMNS), result["release"])
     except MeasureError as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1
@@ -146,6 +196,9 @@ def main(argv):
         print(f"* code {code:4d} {kind:7s} at {edge * 1e6:.3f} us")
     print(f"error_lsb = {result['error_lsb']:.4f}")
     print(f"wake_us = {result['wake_us']:.4f}")
+    print(f"first_excess_lsb = {result['first_excess_lsb']:.4f}")
+    print(f"vcm_first_mv = {vcm_mv:.3f}")
+    print(f"vcm_slope_mv_us = {slope:.3f}")
     return 0
 
 

@@ -33,6 +33,11 @@ module ntcsar_ctrl (
     localparam logic [9:0] MID_SCALE = 10'd512;
     localparam logic [1:0] WAKE_HOLD = 2'd3;
 
+    // The first tracking after wake-up pulls vcm through the top switch,
+    // because the plates start from the kept code. Six more cycles of
+    // tracking in fast mode let vcm settle before the first sample.
+    localparam logic [2:0] EXTRA_TRACK = 3'd6;
+
     typedef enum logic [1:0] {
         SLEEP   = 2'd0,
         CONVERT = 2'd1,
@@ -47,6 +52,7 @@ module ntcsar_ctrl (
     phase_t     phase, phase_next;
     logic [3:0] count, count_next;
     logic [1:0] stretch, stretch_next;
+    logic [2:0] extend, extend_next;
     logic [9:0] code, code_next;
     logic       shift_now, shift_now_next;
 
@@ -101,6 +107,7 @@ module ntcsar_ctrl (
         phase_next     = phase;
         count_next     = count;
         stretch_next   = stretch;
+        extend_next    = extend;
         code_next      = code;
         shift_now_next = shift_now;
 
@@ -125,6 +132,7 @@ module ntcsar_ctrl (
                     phase_next     = CONVERT;
                     count_next     = 4'd0;
                     stretch_next   = WAKE_HOLD;
+                    extend_next    = EXTRA_TRACK;
                     shift_now_next = 1'b0;
                     dac_next       = code;
                     shift_dn_next  = 1'b0;
@@ -137,6 +145,8 @@ module ntcsar_ctrl (
             CONVERT: begin
                 if (count == 4'd0 && stretch != 2'd0) begin
                     stretch_next = stretch - 2'd1;
+                end else if (count == 4'd2 && extend != 3'd0) begin
+                    extend_next = extend - 3'd1;
                 end else begin
                     count_next = count + 4'd1;
 
@@ -225,6 +235,7 @@ module ntcsar_ctrl (
             phase      <= SLEEP;
             count      <= 4'd0;
             stretch    <= 2'd0;
+            extend     <= 3'd0;
             code       <= MID_SCALE;
             shift_now  <= 1'b0;
 
@@ -245,6 +256,7 @@ module ntcsar_ctrl (
             phase      <= phase_next;
             count      <= count_next;
             stretch    <= stretch_next;
+            extend     <= extend_next;
             code       <= code_next;
             shift_now  <= shift_now_next;
 

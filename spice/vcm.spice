@@ -3,8 +3,9 @@
 * ============================================================================
 * vcm = 12/23 VDDA (0.52 VDDA). Two dividers of equal segments share the
 * ratio: the slow one (607 kOhm, 3 uA) runs while powered, the fast one
-* (8.6x wider segments, 26 uA) only while fast is high during wake-up, so
-* that vcm and the 15 pF of top, hold and decoupling settle within 1 us.
+* (17x wider segments, 52 uA) only while fast is high during wake-up. The
+* fast mode must absorb the first tracking's pull on vcm, which starts from
+* the kept code, and leave vcm within 2 mV of final at the first sample.
 
 .subckt vcm VDDA VSS pd fast vcm
 
@@ -43,32 +44,32 @@ xrs22  s21  s22  VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xrs23  s22  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=28
 
 * ---------------------------------------------------------------- fast divider
-* 23 segments of 2.85 x 28 um, 3.1 kOhm each
-xmfh   ftop fastb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5  ad=2.3 as=2.3 pd=17 ps=17        $ header, 800 Ohm against 34 kOhm; 0.5 um for its power-down leakage
-xrf01  ftop f01  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf02  f01  f02  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf03  f02  f03  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf04  f03  f04  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf05  f04  f05  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf06  f05  f06  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf07  f06  f07  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf08  f07  f08  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf09  f08  f09  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf10  f09  f10  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf11  f10  vcm  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf12  vcm  f12  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf13  f12  f13  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf14  f13  f14  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf15  f14  f15  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf16  f15  f16  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf17  f16  f17  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf18  f17  f18  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf19  f18  f19  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf20  f19  f20  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf21  f20  f21  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf22  f21  f22  VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xrf23  f22  ffoot VSS sky130_fd_pr__res_high_po w=2.85 l=28
-xmff   ffoot fast VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5  ad=0.87 as=0.87 pd=6.6 ps=6.6           $ footer, about the header's resistance
+* 23 segments of 5.7 x 28 um, 1.55 kOhm each: 8.9 kOhm at vcm into about 15 pF
+xmfh   ftop fastb VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.6 as=4.6 pd=33 ps=33        $ header, 400 Ohm against 36 kOhm; 0.5 um for its power-down leakage
+xrf01  ftop f01  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf02  f01  f02  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf03  f02  f03  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf04  f03  f04  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf05  f04  f05  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf06  f05  f06  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf07  f06  f07  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf08  f07  f08  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf09  f08  f09  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf10  f09  f10  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf11  f10  vcm  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf12  vcm  f12  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf13  f12  f13  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf14  f13  f14  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf15  f14  f15  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf16  f15  f16  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf17  f16  f17  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf18  f17  f18  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf19  f18  f19  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf20  f19  f20  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf21  f20  f21  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf22  f21  f22  VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xrf23  f22  ffoot VSS sky130_fd_pr__res_high_po w=5.7 l=28
+xmff   ffoot fast VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5  ad=1.74 as=1.74 pd=12.6 ps=12.6         $ footer, about the header's resistance
 * as at the slow header, against the switches' channel charge at each edge
 xcfh   ftop  VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
 xcff   ffoot VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1

@@ -127,3 +127,89 @@ def test_no_release_fails(tmp_path):
     path = write_wave(tmp_path / "w.txt", [(512, False), (512, False)], pd_edges=0)
     with pytest.raises(post.MeasureError):
         post.evaluate(post.read_wave(path))
+
+
+# ---------------------------------------------------------------- first code and vcm
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_first_excess_in_both_orders(tmp_path, bad_first):
+    rntc = 10000.0
+    good = ideal(rntc)
+    codes = [(good + 2, False), (good, False), (good, False)]
+    if not bad_first:
+        codes = [(good, False), (good + 2, False), (good, False)]
+    result = post.evaluate(post.read_wave(write_wave(tmp_path / "w.txt", codes, rntc)))
+    if bad_first:
+        # x = 512 exactly: errors 2.5 then 0.5
+        assert result["first_excess_lsb"] == pytest.approx(2.0, abs=1e-9)
+    else:
+        assert result["first_excess_lsb"] == 0.0
+
+
+def test_first_excess_needs_two_codes():
+    with pytest.raises(post.MeasureError):
+        post.first_excess([0.3])
+
+
+def write_nodes(path, slope_v_per_s, final, sample_at, step=1e-9, stop=4e-6, garble=None):
+    """vcm ramps at a known slope until the sample and rests at final from 3 us on."""
+    time = np.arange(0.0, stop, step)
+    vcm = np.where(time < 3e-6, final - slope_v_per_s * (3e-6 - time), final)
+    top_samp = np.where((time > 0.1e-6) & (time < sample_at), VDD, 0.0)
+    lines = [" ".join(post.NODE_COLUMNS)]
+    lines += [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(time, vcm, top_samp)]
+    if garble is not None:
+        lines = garble(lines)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_vcm_at_first_sample_known_answer(tmp_path):
+    # 0.3 mV/ns rising, sampled 1 us before it stops: 300 mV low
+    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6), post.NODE_COLUMNS)
+    distance, slope = post.vcm_at_first_sample(nodes, release=0.05e-6)
+    assert distance == pytest.approx(-300.0, abs=0.5)
+    assert slope == pytest.approx(300.0, rel=1e-3)
+    falling = post.read_wave(write_nodes(tmp_path / "f.txt", -0.05e6, 0.9, 2.5e-6), post.NODE_COLUMNS)
+    distance, slope = post.vcm_at_first_sample(falling, release=0.05e-6)
+    assert distance == pytest.approx(25.0, abs=0.5)
+    assert slope == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_vcm_needs_a_sample_after_release(tmp_path):
+    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6), post.NODE_COLUMNS)
+    with pytest.raises(post.MeasureError):
+        post.vcm_at_first_sample(nodes, release=2.5e-6)
+
+
+def test_vcm_file_missing_column_fails(tmp_path):
+    path = write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6,
+                       garble=lambda lines: [lines[0].replace("xch.vcm", "xch.other")] + lines[1:])
+    with pytest.raises(post.MeasureError):
+        post.read_wave(path, post.NODE_COLUMNS)
+
+
+def test_last_release_counts_from_the_second_wake(tmp_path):
+    rntc = 10000.0
+    good = ideal(rntc)
+    path = write_wave(tmp_path / "w.txt", [(good + 5, False), (good, False), (good, False)], rntc)
+    wave = post.read_wave(path)
+    # a second release just before the second code leaves the bad one out
+    second = FIRST_VALID + 2e-6 - 0.5e-6
+    wave["pd"] = np.where(wave["time"] < RELEASE, VDD,
+                          np.where(wave["time"] < second - 0.1e-6, 0.0, np.where(wave["time"] < second, VDD, 0.0)))
+    with pytest.raises(post.MeasureError):
+        post.evaluate(wave)
+    result = post.evaluate(wave, last_release=True)
+    assert result["error_lsb"] <= 0.5
+    assert result["first_excess_lsb"] == 0.0
+
+
+def test_rntc_is_read_at_each_code(tmp_path):
+    # the sensor moves from 50 to 89 percent between the two codes
+    first, second = 10000.0, 80910.0
+    path = write_wave(tmp_path / "w.txt", [(ideal(first), False), (ideal(second), False)], first)
+    wave = post.read_wave(path)
+    wave["rn_probe"] = np.where(wave["time"] < FIRST_VALID + 1e-6, first, second)
+    assert post.evaluate(wave)["error_lsb"] <= 0.5
+    wave["rn_probe"] = np.full_like(wave["time"], first)
+    assert post.evaluate(wave)["error_lsb"] > 300

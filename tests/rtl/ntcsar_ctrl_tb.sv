@@ -144,15 +144,26 @@ module ntcsar_ctrl_tb;
 
     // Entered 10 ns after the edge that opens cycle 0, left 10 ns after the
     // edge that opens the next cycle 0. A wake-up holds cycle 0 for three
-    // more cycles, with the drivers on until the last falling edge.
+    // more cycles, with the drivers on until the last falling edge, and
+    // cycle 2 for six more, so the first tracking lasts ten cycles.
+    localparam int EXTRA_TRACK = 6;
+
     task automatic convert(input int hold, input bit first);
         bit      shift_now = first ? 1'b0 : (shift_en_seen & ~last_shifted);
         int      code = clamp(vin + (shift_now ? ALPHA : 0));
+        int      extra = first ? EXTRA_TRACK : 0;
         int      cycle;
         levels_t want;
 
-        for (int step = 0; step <= hold + 15; step++) begin
-            cycle = step <= hold ? 0 : step - hold;
+        for (int step = 0; step <= hold + 15 + extra; step++) begin
+            if (step <= hold)
+                cycle = 0;
+            else if (step - hold <= 2)
+                cycle = step - hold;
+            else if (step - hold <= 2 + extra)
+                cycle = 2;
+            else
+                cycle = step - hold - extra;
 
             // high phase
             want.drv_en   = cycle == 0 || cycle >= 6;
@@ -192,7 +203,7 @@ module ntcsar_ctrl_tb;
     // ------------------------------------------------------------------------
 
     // pd, or rst_n with pd low, is released 1 ns after a rising edge, and the
-    // first code must come out at the 22nd rising edge after it.
+    // first code must come out at the 28th rising edge after it.
     real release_time;
 
     task automatic wake_up(input bit by_reset);
@@ -211,8 +222,8 @@ module ntcsar_ctrl_tb;
 
         after_rise();
         convert(3, 1'b1);
-        check($rtoi(($realtime - SETTLE - release_time + 1.0) / PERIOD + 0.5) == 22,
-              $sformatf("first code %0.1f ns after release, want 22 cycles", $realtime - SETTLE - release_time));
+        check($rtoi(($realtime - SETTLE - release_time + 1.0) / PERIOD + 0.5) == 28,
+              $sformatf("first code %0.1f ns after release, want 28 cycles", $realtime - SETTLE - release_time));
     endtask
 
     // ------------------------------------------------------------------------

@@ -1,0 +1,91 @@
+ntcsar channel: wake-up at the far end of the range from the kept code
+* ============================================================================
+* wake_far.sp  sleep at one end of the range, wake at the other
+* ============================================================================
+
+* far = 5: converts at 89 percent, sleeps, wakes at 5 percent (kept code 911)
+* far = 89: the reverse (kept code 51)
+.param far=5
+.param rntc_a={far < 50 ? 80910 : 526.3}
+.param rntc_b={far < 50 ? 526.3 : 80910}
+.param t_release=250n
+.param t_pd=1.0u
+.param t_swap=6.0u
+.param t_wake=6.5u
+
+* ---------------------------------------------------------------- supplies and reference
+vdda   vdda   0 {vdd}
+vddd   vddd   0 {vdd}
+vrefs  vref_s 0 {vref}
+rref   vref_s vref_b 1
+cref   vref_b 0 1u
+viref  vref_b vref_pin 0
+
+* ---------------------------------------------------------------- sensor
+* The NTC changes from rntc_a to rntc_b while the channel sleeps. The 10 nF
+* node is then brought to the new ratio through 1 Ohm for 300 ns, standing in
+* for a divider that had long to settle; all of it is outside the channel.
+rbias  vref_b vin {10000}
+rntca  vin    na  {rntc_a}
+rntcb  vin    nb  {rntc_b}
+sa     na     0   sela 0 sensor_switch
+sb     nb     0   selb 0 sensor_switch
+cntc   vin    0   10n
+vpre   vpre   0   {vref*rntc_b/(rntc_b+10000)}
+rpre   vpre   npre 1
+spre   npre   vin selp 0 sensor_switch
+vsela  sela   0   pwl(0 1 {t_swap} 1 {t_swap+1n} 0)
+vselb  selb   0   pwl(0 0 {t_swap} 0 {t_swap+1n} 1)
+vselp  selp   0   pwl(0 0 {t_swap} 0 {t_swap+1n} 1 {t_swap+300n} 1 {t_swap+301n} 0)
+.model sensor_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+.ic v(vin)={vref*rntc_a/(rntc_a+10000)}
+
+* ---------------------------------------------------------------- control pins
+* PD is requested during the first conversion, so that its code is kept.
+* The clock runs throughout.
+vclk   clk_s   0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vrst   rst_s   0 pwl(0 0 100n 0 101n {vdd})
+vpd    pd_s    0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0 {t_pd} 0 {t_pd+1n} {vdd} {t_wake} {vdd} {t_wake+1n} 0)
+vshift shift_s 0 {vdd}
+rclk   clk_s   clk   100
+rrst   rst_s   rst   1k
+rpd    pd_s    pd    1k
+rshift shift_s shift 1k
+
+* ---------------------------------------------------------------- channel
+.model ntcsar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ntcsar_ctrl.vvp"] delay=300p
+.include $ROOT/spice/channel.spice
+xch vdda vddd 0 vref_pin vin clk rst pd shift
++   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid ready channel
+
+* output pins loaded as a next logic stage would load them
+cd9 d9 0 5f
+cd8 d8 0 5f
+cd7 d7 0 5f
+cd6 d6 0 5f
+cd5 d5 0 5f
+cd4 d4 0 5f
+cd3 d3 0 5f
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+csh shifted 0 5f
+cva valid 0 5f
+crd ready 0 5f
+
+* ---------------------------------------------------------------- observers
+* bench-side readings only, nothing feeds back into the channel
+vrn    rn_probe 0 pwl(0 {rntc_a} {t_swap} {rntc_a} {t_swap+1n} {rntc_b})
+
+* ---------------------------------------------------------------- run
+.control
+save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid ready pd rn_probe vdda xch.vcm xch.top_samp
+tran 2n 14.1u
+
+set wr_singlescale
+set wr_vecnames
+wrdata channel_wave.txt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid pd rn_probe vdda
+wrdata channel_nodes.txt xch.vcm xch.top_samp
+.endc
+
+.end
