@@ -12,7 +12,7 @@ code lies within 2 LSB of its x. first_excess_lsb is the first code's error
 beyond the largest error of the codes after it, and never below zero.
 vcm_first_mv and vcm_slope_mv_us give vcm at the first sampling instant
 (top_samp falling), against its value at the end of the record, and its
-slope over the 20 ns before that instant.
+slope over 20 ns that end 5 ns before that instant.
 
 With --last-release the figures count from the last of several releases.
 """
@@ -33,6 +33,7 @@ BITS = [f"d{bit}" for bit in reversed(range(10))]
 COLUMNS = ["time", *BITS, "shifted", "valid", "pd", "rn_probe", "vdda"]
 NODE_COLUMNS = ["time", "xch.vcm", "xch.top_samp"]
 SLOPE_WINDOW_S = 20e-9
+SLOPE_GAP_S = 5e-9
 
 
 class MeasureError(Exception):
@@ -137,14 +138,15 @@ def vcm_at_first_sample(nodes, release):
     if not falls:
         raise MeasureError("no sampling instant after release")
     when = falls[0]
-    if when - SLOPE_WINDOW_S < time[0]:
+    end = when - SLOPE_GAP_S
+    if end - SLOPE_WINDOW_S < time[0]:
         raise MeasureError("sampling instant too close to the record's start")
 
-    # The slope is taken over the 20 ns before the instant, because fast
-    # falls at the same clock edge and kicks vcm just after it.
+    # The slope is taken over 20 ns that end 5 ns before the instant,
+    # because fast falls at the same clock edge and kicks vcm from then on.
     vcm = nodes["xch.vcm"]
     distance = level_at(time, vcm, when) - float(vcm[-1])
-    slope = (level_at(time, vcm, when) - level_at(time, vcm, when - SLOPE_WINDOW_S)) / SLOPE_WINDOW_S
+    slope = (level_at(time, vcm, end) - level_at(time, vcm, end - SLOPE_WINDOW_S)) / SLOPE_WINDOW_S
     return distance * 1e3, slope * 1e-3
 
 
