@@ -306,7 +306,7 @@ def run_level(rntc, folder, environment, weights, reltol):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reltol", type=float, default=1e-4)
+    parser.add_argument("--reltol", type=float, default=1e-5)
     args = parser.parse_args(argv)
     try:
         environment = {
