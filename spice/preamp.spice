@@ -1,13 +1,16 @@
 * ============================================================================
-* preamp.spice  resistively loaded LVT preamplifier
+* preamp.spice  cascoded LVT preamplifier with resistor loads
 * ============================================================================
 * The pair runs in weak inversion, so its gm follows the tail current, which
 * the bias cell makes nearly PTAT. Gain and time constant with the latch as
 * load, from the comparator bench:
-*   tt       9.5    2.1 ns
-*   ss_cold  8.6    2.4 ns
-*   ff_hot   10.0   2.0 ns
-* Input common mode 0.52 VDDA leaves the tail 0.19 V above Vdsat at ss_cold.
+*   tt       10.6   0.83 ns
+*   ss_cold  9.5    0.99 ns
+*   ff_hot   11.3   0.87 ns
+* Input common mode 0.52 VDDA leaves the tail 0.18 V above Vdsat at ss_cold.
+* Cascodes keep the latch's precharge kick off the pair. Over the channel
+* bench (schematic, rntc 80910) the outputs rise to 2.47 V at tt and 2.84 V
+* at ff_hot for a few ns, while the pair sees at most 1.57 V and 1.71 V.
 
 .subckt preamp VDDA VSS pd nbias inp inn outp outn
 
@@ -19,9 +22,22 @@ xrlp   VDDA  outp  VSS sky130_fd_pr__res_high_po w=0.35 l=90
 * ---------------------------------------------------------------- input pair
 * 40 um^2 a device for 1.4 mV of pair offset sigma. 0.125 uA/um at L = 1 um,
 * gmid_nfet_01v8_lvt_tt at VSB = 0.4 V: gm/ID 23 /V, VGS 0.52 V;
-* gmid_nfet_01v8_lvt_ss_cold: VGS 0.60 V, tail at 0.24 V. Eight fingers of 5 um.
-xm1    outn  inp  tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-xm2    outp  inn  tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+* gmid_nfet_01v8_lvt_ss_cold: VGS 0.60 V, tail at 0.24 V (0.28 V in the
+* comparator bench). Eight fingers of 5 um.
+xm1    dn    inp  tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xm2    dp    inn  tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+* ---------------------------------------------------------------- cascodes
+* Standard Vt with the gate on VDDA. gmid_nfet_01v8_ss_cold, L = 0.5 um,
+* VSB = 0.8 V: 0.7 uA/um at VGS 0.86 V, so the pair drains sit at 0.78 V and
+* the pair keeps 0.50 V and the cascode 0.50 V of VDS at ss_cold (comparator
+* bench). At ff_hot the cascode keeps 0.20 V. The 34 fF MIM on each pair
+* drain stops the input's step at power-up from lifting that node above
+* VDDA while the cascode is off.
+xmcn   outn  VDDA dn   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcp   outp  VDDA dp   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcdn   dn    VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcdp   dp    VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---------------------------------------------------------------- tail
 * Ten mirror units of the bias cell, 1 uA each at tt.
