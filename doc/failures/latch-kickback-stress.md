@@ -38,4 +38,4 @@ The following table gives the figures before and after. Comparator and offset fi
 
 The preamplifier's figure after the change is its power-down nfet, whose gate follows pd_a 13 mV above VDDA. Its input pair now sees at most 1.57 V at tt and 1.71 V at ff_hot. The latch's figure at ff_hot is the StrongARM outputs rising 0.09 V above VDDA as the precharge pfets release at the clock edge. The conversion is unchanged: at tt and 89 % the codes are 910, 972, 911 and 972, as before the change.
 
-The rows device_stress and powerdown_stress stay missed, from other blocks. With the comparator fixed the channel bench reads 2.22 V at tt, 1.995 V at ss_cold and 2.44 V at ff_hot (89 %), and the power-down bench up to 2.27, 2.04 and 2.49 V. The worst device is in the DAC drivers (xs9.xmdn and xs9.xmkp) at every corner. At tt the top switch (2.13 V) and the bootstrap (1.99 V) are over as well, and at ff_hot every logic buffer, the bias cell and the vcm divider exceed 1.98 V by 0.02 to 0.14 V, because a switching node that overshoots VDDA at all passes the limit when VDDA is 1.98 V.
+The rows device_stress and powerdown_stress stay missed, from other blocks. With the comparator fixed the channel bench reads 2.22 V at tt, 1.995 V at ss_cold and 2.44 V at ff_hot (89 %), and the power-down bench up to 2.27, 2.04 and 2.49 V. The worst device is in the DAC drivers (xs9.xmdn and xs9.xmkp) at every corner. At tt the top switch (2.13 V) and the bootstrap (1.99 V) are over as well, and at ff_hot the logic buffers, the bias cell and the vcm divider reach 1.98 to 2.12 V, because a switching node that overshoots VDDA at all passes the limit when VDDA is 1.98 V.
