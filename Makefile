@@ -9,7 +9,7 @@ CONFIG  := signoff/ntcsar.toml
 CELLS   := bias vcm bootstrap cdac_drivers cdac_array topsw preamp latch ctrl_buf
 NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 
-.PHONY: all build stress test unit signoff pending demo tables alpha-known crossings clean
+.PHONY: all build stress test unit signoff pending demo tables alpha-known offset300 crossings clean
 
 all: build
 
@@ -80,6 +80,12 @@ alpha-known: build
 	    $(foreach corner,$(CORNERS),"61 units=$(KNOWN)/units61_$(corner)") \
 	    $(foreach corner,$(CORNERS),"62 units=$(KNOWN)/units62_$(corner)") \
 	    "61 units, reltol 1e-6=$(KNOWN)/reltol"
+
+# Comparator offset at 300 mismatch samples. A missed row is recorded too, so
+# the run's exit status is not used; offset_record.py fails on a missing sample.
+offset300: build
+	-$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1
+	$(PYTHON) benches/offset_record.py doc/offset300.md $$(git rev-parse --short HEAD) 300 build/offset300
 
 # Each block's shortest bench, once, at the crossings of benches/crossings.toml.
 # A missed row or a failed run is recorded, not stopped at.
