@@ -119,7 +119,7 @@ bcode code 0 v=512*v(data9)+256*v(data8)+128*v(data7)+64*v(data6)+32*v(data5)
 
 .control
 save v(vdd) v(pd_pin) v(pd_a) v(valid) v(ov) v(code) v(shifted) v(ready)
-tran 1n 7.5u
+tran 1n 8.5u
 
 * longest overlap: count the rising crossings of ov, then time each pulse
 let half      = v(vdd)[0] / 2
