@@ -3,14 +3,14 @@ ntcsar channel: power-down entry in mid-conversion and power-down current
 * powerdown.sp  ordered power-down entry, clock stop, sleep current
 * ============================================================================
 * PD is asserted in cycle 7 of the second (shifted) conversion at 89 percent.
-* The clock runs until READY has fallen and stops 0.5 us later, as a system
+* The clock runs until READY has fallen and stops about 1 us later, as a system
 * would stop it. The sensor excitation is switched off with the clock. The
 * current is read from the transient once everything has settled.
 
 .param rntc=80910
 .param t_release=250n
-.param t_pd={t_release+2.75u+7*125n+30n}
-.param t_clkstop=7.5u
+.param t_pd={t_release+3.5u+7*125n+30n}
+.param t_clkstop=8.25u
 
 * ---------------------------------------------------------------- supplies and reference
 vdda   vdda   0 {vdd}
@@ -78,8 +78,8 @@ let ready_low_us = ready_low * 1e6
 echo "ready_low_us = $&ready_low_us"
 
 * top plate from PD to the end
-meas tran top_min min v(xch.top) from=3.9u to=14u
-meas tran top_max max v(xch.top) from=3.9u to=14u
+meas tran top_min min v(xch.top) from=4.65u to=14u
+meas tran top_max max v(xch.top) from=4.65u to=14u
 echo "top_min_v = $&top_min"
 echo "top_max_v = $&top_max"
 .endc
