@@ -40,7 +40,6 @@ EDGE = 1e-9
 WAKE = 1.0e-6
 SETTLE_READ = 100e-9
 BOOST_CHARGE = 20e-9
-PRIME_TRACK = (100e-9, 300e-9)
 AC_HZ = 1e6
 GROUPS = [f"bot{bit}" for bit in reversed(range(10))] + ["botd", "bots"]
 ALPHA_SANITY = (55.0, 67.0)
@@ -142,16 +141,6 @@ def plan(rntc):
     # boost capacitor starts charged, as it is after any conversion.
     timeline.set(BOOST_CHARGE, "top_samp", 1)
     timeline.set_code(0.0, code)
-
-    # One tracking pulse, with the drivers off around it, leaves the
-    # bootstrap as any conversion leaves it. At ff_hot the operating point
-    # finds it half on instead, with gboost at 0.53 V, which draws about
-    # 14 uA from vin until the first tracking.
-    start, stop = PRIME_TRACK
-    timeline.set(start - PERIOD / 2, "drv_en", 0)
-    timeline.set(start, "track", 1)
-    timeline.set(stop, "track", 0)
-    timeline.set(stop + PERIOD / 2, "drv_en", 1)
     timeline.set(WAKE - PERIOD, "fast", 0)
     reads = {}
 
@@ -188,6 +177,11 @@ def deck(rntc, vdd, vref, header, netlist, reltol):
         f"rntc vin 0 {rntc}",
         "cntc vin 0 10n",
         f".ic v(vin)={vref * rntc / (rntc + BIAS_OHM)}",
+        "",
+        "* At ff_hot the operating point can find the bootstrap half on, with",
+        "* gboost at 0.53 V, which draws about 14 uA from vin until the first",
+        "* tracking. gi starts at VSS, as every conversion leaves it.",
+        ".ic v(xboot.gi)=0",
         "",
         "* control, through transistor buffers",
     ]
