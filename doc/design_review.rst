@@ -40,12 +40,11 @@ The following table lists the findings of the first review.
        is then set to the same code C in both, top is read against hold
        before any pre-load, and the step of all 1024 sampling plates in the
        same run normalises it.
-     - benches/shift.py builds exactly that sequence; tests/test_shift.py
-       checks the arithmetic, the read codes and the shift plate at each read.
-       The row alpha_variation reads 0.023 to 0.032 LSB on the schematic DAC.
-       reltol 1e-4 against 1e-5 was run once at ss_cold on three levels, on
-       an earlier version of the bench: the reads agreed within 20 uV
-       (0.014 LSB). The 0.5 fF b9 coupling run and the 62-unit run are not
+     - benches/shift.py builds that sequence; its normalisation was
+       replaced after R1 (section 3). tests/test_shift.py checks the
+       arithmetic, the read codes and the shift plate at each read. The
+       62-unit run and the convergence check (reltol 1e-5 against 1e-6) are
+       in make alpha-known. The run with 0.5 fF added from b9 to top is not
        run yet.
    * - D3
      - Headroom at ss, -40 C, 1.62 V computed with thresholds 0.1 V too low.
@@ -65,9 +64,9 @@ The following table lists the findings of the first review.
      - The offset budget did not close with a 15 um^2 pair.
      - Serious
      - 40 um^2 pair, latch sigma under 8 mV, preamp gain 8 or more.
-     - Row offset (bench offset, 30 samples): -4.88 to 4.12 mV. The latch
-       alone gave a sigma of 4.3 mV on 30 samples of a development bench. The
-       300-sample run is not run yet.
+     - Row offset (bench offset, 30 samples): -5.30 to 4.89 mV with the
+       comparator of section 3. make offset300 (300 samples at tt): mean
+       -0.11 mV, sigma 1.47 mV, -4.52 to 4.31 mV (doc/offset300.md).
    * - D6
      - USER-SMILE at four hits a code cannot meet 0.3 LSB.
      - Serious
@@ -90,17 +89,18 @@ The following table lists the findings of the first review.
        clear the plates MSB first, then pd_a.
      - Bench powerdown asserts PD in cycle 7 of a shifted conversion at 89
        percent and at full scale. Row powerdown_top_min is met (the top plate
-       stays at or above 0 V). Row powerdown_stress is missed by the
-       preamplifier's input pair (latch kickback, listed). Reset is not
-       ordered (signoff/pending: reset_entry).
+       stays at or above 0 V). Row powerdown_stress is missed, now by the
+       MSB plate driver and, at ff_hot, by nodes that overshoot a 1.98 V
+       rail (R3). Reset is not ordered (signoff/pending: reset_entry).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate
      - gboost rises over 10 ns or more; cascoded pull-downs.
      - Row device_stress on the channel bench (every device, every corner).
-       The bootstrap's own devices are now below the worst pair, which is
-       the preamplifier's input pair (2.55 V at ff_hot, latch kickback,
-       listed in signoff/pending).
+       With the comparator of section 3 the worst device is the MSB plate's
+       pull-down, kicked above VREF at the start of tracking
+       (doc/failures/driver-track-kick.md); the bootstrap reached 1.99 V at
+       tt. Listed in signoff/pending.
    * - D10
      - The fault meant to move a model figure moved none.
      - Moderate
@@ -150,8 +150,7 @@ case, what was done and the run that covers it.
        closes; fast is raised; the plates are cleared one bit a cycle, MSB
        first, with the top switch closed.
      - Bench powerdown (PD in cycle 7, 89 percent and full scale, every
-       corner): powerdown_top_min met, powerdown_stress missed by the
-       preamplifier's input pair, as in D8.
+       corner): powerdown_top_min met, powerdown_stress missed, as in D8.
    * - R2-2
      - A shifted code below 61 pre-loads a wrapped code (1020) and lifts the
        top plate to 2.8 V.
@@ -179,3 +178,126 @@ case, what was done and the run that covers it.
      - The row runs at four hits a code against 0.3 LSB; the 32-hit result
        is printed beside it.
      - Not built yet; the rule is in the pending row usersmile_inl.
+
+3. Review of the first landing and the revised plan
+===================================================
+
+The first landing was read as netlists and waveforms, and the revised plan
+was read against it. The following table gives each finding, the fix and the
+run that covers it. Figures are from the runs named; "extracted" means the
+channel or bench simulated the drawn DAC array's extraction, with every other
+block on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - The shift bench read alpha as 58.6 to 58.9 LSB while the shifted
+       codes sat 61 above the plain ones: it normalised by the step of all
+       1024 plates, which lifts the top plate 0.8 V, where its load differs.
+     - Serious
+     - Both conversions are read at the code R = C + 61, and the plain state
+       then steps from R to C. That step covers the same span of the top
+       plate in the same direction as the shift, so the load drops out. Its
+       weight comes from an AC run of the array netlist at the corner (61
+       units exactly on the schematic).
+     - make alpha-known reads the schematic array as 61.00 +- 0.05 LSB at
+       every level and corner, and a 62-unit copy as 62.00 +- 0.05
+       (doc/alpha-known-answer.md). reltol 1e-5 against 1e-6 agree within
+       0.005 LSB. The channel's shifted codes sit 61 codes above the plain
+       ones.
+   * - R2
+     - vcm was 0.11 V low and rising 0.3 mV/ns at the first sampling instant
+       at ss_cold, which put the first code 2.3 LSB off.
+     - Serious
+     - The fast vcm divider has twice its conductance and the first tracking
+       after wake-up lasts ten cycles, with fast high until the sampling
+       instant. The first code comes 3.50 us after release.
+     - Row first_code (channel bench, first code's error beyond the later
+       codes', at most 0.5 LSB): 0 at every corner and level. The bench
+       prints vcm_first_mv and vcm_slope_mv_us; vcm moves by 3.2 mV/us or
+       less just before the first sample (was 810 mV/us at ss_cold). Row
+       wakeup at 5, 50 and 89 percent: 3.50 us at every corner.
+   * - R3
+     - The latch's precharge kicks the preamplifier outputs up to 3.08 V at
+       ff_hot, which puts 2.55 V across the input pair.
+     - Serious
+     - A standard-Vt cascode on each preamplifier pair drain isolates the
+       pair from the outputs, and the latch's input pair is three times
+       smaller (doc/failures/latch-kickback-stress.md).
+     - The comparator's own devices stay within 1.98 V at tt and ss_cold
+       (1.89 and 1.78 V) and reach 2.07 V at ff_hot; decision 3.27 ns at
+       ss_cold, offset -5.30 to 4.89 mV (30 samples) and -4.52 to 4.31 mV
+       (300 samples, doc/offset300.md). Rows device_stress and
+       powerdown_stress stay missed, now from the MSB plate driver
+       (doc/failures/driver-track-kick.md) and, at ff_hot, from any node
+       that overshoots a 1.98 V rail (signoff/pending,
+       doc/attempts/device_stress.md).
+   * - R4
+     - The bias loop's stability was only a comment.
+     - Moderate
+     - Bench bias_loop breaks the loop at nbias in a copy of the bias
+       netlist and prints the loop gain from an AC run.
+     - Row bias_loop_gain, at most 0.8 at every corner: 0.432 at ss_cold,
+       0.445 at tt, 0.450 at ff_hot (signoff sim, commit c5e7989).
+   * - R5
+     - The self-test range ends at 94 percent of full scale, where the
+       shifted code clips at 1023.
+     - Moderate
+     - The estimator drops pairs with a clipped code, and the datasheet will
+       give the input range of valid pairs.
+     - Not built yet (signoff/pending: estimator, datasheet).
+   * - R6
+     - alpha_agreement could compare the bench with itself, and a bench with
+       a 3.7 % bias read a 62-unit array inside 1.00 +- 0.05 LSB higher.
+     - Serious
+     - The known answer is exact on the schematic array: the bench must read
+       61.00 +- 0.05 LSB, and 62.00 +- 0.05 with 62 units.
+     - The known-answer runs of R1 at all five levels and three corners
+       (make alpha-known, recorded).
+   * - R7
+     - A 64-unit normalising step moves the top plate the other way from the
+       shift at four of five levels.
+     - Serious
+     - The normalising step runs in the shift's direction over its span (R1).
+     - tests/test_shift.py checks that the plain and shifted reads sit at R
+       and the step read at R - 61 with the shift plate up. The known-answer
+       runs of R6 cover all five levels.
+   * - R8
+     - Six more cycles could not settle vcm at the first landing's fast-mode
+       conductance, and the worst pull, a kept code at the far end, was
+       never run.
+     - Serious
+     - Twice the fast-mode conductance (R2), and bench wake_far: a channel
+       that converted 911 sleeps and wakes at 5 percent, and the reverse.
+     - Rows wake_far_time and wake_far_first (bench wake_far, far = 5 and
+       89, every corner): 3.50 us and 0 LSB. At 89 percent after a sleep at
+       5 percent the codes read one lower (0.86 LSB), from the first
+       tracking's pull on the 10 nF node, within the wake-up row's 2 LSB.
+   * - R9
+     - A bound of VDDA + 0.1 V on the preamplifier outputs ruled out two of
+       the three comparator fixes.
+     - Serious
+     - The bound is device stress, 1.98 V across any two terminals, as the
+       rows device_stress and powerdown_stress hold it.
+     - As R3.
+   * - R10
+     - LVS merges parallel units and accepts 1 %, so an MSB unit on bot8
+       would pass it.
+     - Serious
+     - Row array_weights in signoff/cdac.toml holds every group's extracted
+       C(group to top) within 0.25 unit of its count; fault
+       layout_msb_to_bot8 plants the slip.
+     - signoff run signoff/cdac.toml: array_weights reads 0.065 to 0.101
+       unit and array_alpha -0.024 to -0.038 LSB on the extracted array, and
+       fault layout_msb_to_bot8 is caught by array_weights at every corner
+       (1.02 to 1.04 units). Unlike the plan's reading, netgen in signoff's
+       LVS also flags that 0.2 % size difference; the row is still needed
+       where LVS would accept it. Fault layout_msb_to_shift is caught by
+       LVS.

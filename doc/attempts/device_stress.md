@@ -12,6 +12,11 @@ channel.
 | 2 | Clock switch in each latch branch, the pair's sources on VSS | no | kick removed (outn 2.20 V at ff_hot), but 26 of 30 offset samples found no trip point | doc/failures/latch-kickback-stress.md |
 | 3 | Cascoded preamplifier and a latch pair three times smaller | yes | comparator devices 1.89, 1.78 and 2.07 V at tt, ss_cold and ff_hot; the rows read 2.22, 2.00 and 2.44 V (channel) and 2.27, 2.04 and 2.49 V (power-down), set by the MSB plate driver | doc/failures/latch-kickback-stress.md, doc/failures/driver-track-kick.md |
 
+With the comparator of attempt 3, the longer wake-up and the extracted DAC
+merged, the clean-clone CI run of commit f5a4e94 reads device_stress as 2.44,
+2.21 and 2.55 V at tt, ss_cold and ff_hot, and powerdown_stress as 2.43, 2.21
+and 2.59 V, with the worst device in the plate drivers in every run.
+
 The rows are not shown out of reach. At tt and ss_cold the worst device is
 the MSB plate's pull-down, which a floating plate at VREF pushes 0.4 V past
 VREF at the start of tracking; a fix is named in the failure note and has not
