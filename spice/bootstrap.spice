@@ -32,8 +32,11 @@ xmsq   vin   gi     q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmpc   VDDA  gi     p    p    sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ precharge; holds P while gi charges, so Q is never light
 
 * ---------------------------------------------------------------- gate connection
+* xmhu at l = 1 let a second state hold at ff_hot with track low (gi 0.75 V,
+* h near Q, xmpg on against the pull-down). At l = 0.5 it keeps h at P
+* while gi is below about a threshold, and the kick still wins nine to one.
 xmpg   gi    h      p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ fast inner loop, so Cb keeps its charge
-xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ weak: H to P while gi is low, loses to the kick
+xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4  $ H to P while gi is low, loses to the kick
 xmhq1  h     k      q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ kick: H to Q at track rise
 * k follows track between VDDA and Q, so the kick device's gate sits on Q
 * while H returns to the boosted P after tracking.

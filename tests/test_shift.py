@@ -114,11 +114,11 @@ def test_spread_in_any_order(order):
 
 def test_parse_reads_needs_every_measure():
     text = "\n".join(f"read_{name} = {value:.6e}" for name, value in reads(61.0).items())
-    assert shift.parse_reads(text)["plain"] == pytest.approx(0.08)
+    assert shift.parse_reads(text, shift.READS)["plain"] == pytest.approx(0.08)
     with pytest.raises(shift.BenchError):
-        shift.parse_reads(text.replace("read_step", "read_lost"))
+        shift.parse_reads(text.replace("read_step", "read_lost"), shift.READS)
     with pytest.raises(shift.BenchError):
-        shift.parse_reads("")
+        shift.parse_reads("", shift.READS)
 
 
 def test_plan_keeps_break_before_make():
@@ -150,3 +150,21 @@ def test_reads_at_the_read_code_and_the_step_below(rntc):
 def test_level_without_room_for_the_read_code_fails():
     with pytest.raises(shift.BenchError):
         shift.plan(1.0e6)
+
+
+def test_model_difference_catches_a_two_lsb_error():
+    model = [60.98] * 5
+    bench = [60.97, 60.99, 60.98, 60.96, 60.97]
+    assert shift.model_difference(model, bench) == pytest.approx(0.02, abs=1e-9)
+    off = [alpha + 2.0 for alpha in bench]
+    assert shift.model_difference(model, off) > 0.25
+    # the worst level first and last
+    assert shift.model_difference([61.0] * 3, [63.5, 61.1, 60.9]) == pytest.approx(2.5, abs=1e-9)
+    assert shift.model_difference([61.0] * 3, [60.9, 61.1, 58.5]) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_model_difference_needs_pairs():
+    with pytest.raises(shift.BenchError):
+        shift.model_difference([61.0] * 4, [61.0] * 5)
+    with pytest.raises(shift.BenchError):
+        shift.model_difference([], [])

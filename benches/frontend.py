@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+# ============================================================================
+# frontend.py  shared pieces of the front-end command benches
+# ============================================================================
+"""Timelines, decks and parsers shared by the shift and linearity benches.
+
+The front end is the channel without its comparator latch and logic: bias,
+VCM, bootstrap, plate drivers, array, top switch and preamplifier, with the
+control signals fed from PWL sources through transistor buffers.
+"""
+
+import re
+import subprocess
+
+# ---------------------------------------------------------------- plan
+BIAS_OHM = 10000.0
+ALPHA_UNITS = 61
+PERIOD = 125e-9
+EDGE = 1e-9
+WAKE = 1.0e-6
+SETTLE_READ = 100e-9
+BOOST_CHARGE = 20e-9
+AC_HZ = 1e6
+GROUPS = [f"bot{bit}" for bit in reversed(range(10))] + ["botd", "bots"]
+SIGNALS = ["pd", "fast", "track", "drv_en", "top_samp", "shift_dn"] + [f"dac{bit}" for bit in reversed(range(10))]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- conversion
+def sar_trials(x):
+    """Trial codes of an ideal 10-bit SAR on input x (in LSB), and its result."""
+    code = 0
+    trials = []
+    for bit in reversed(range(10)):
+        trial = code | (1 << bit)
+        trials.append(trial)
+        if x >= trial:
+            code = trial
+    return trials, code
+
+
+def ideal_input(rntc):
+    return 1024 * rntc / (rntc + BIAS_OHM)
+
+
+class Timeline:
+    """Logic levels of the control signals, as events in time."""
+
+    def __init__(self):
+        self.events = {name: [(0.0, 0)] for name in SIGNALS}
+
+    def set(self, when, name, level):
+        self.events[name].append((when, 1 if level else 0))
+
+    def set_code(self, when, code):
+        for bit in range(10):
+            self.set(when, f"dac{bit}", (code >> bit) & 1)
+
+    def level(self, name, when):
+        value = 0
+        for time, level in self.events[name]:
+            if time <= when:
+                value = level
+        return value
+
+    def pwl(self, name, vdd):
+        latest = {}
+        for time, level in self.events[name]:
+            latest[time] = level
+        points = []
+        current = None
+        for time, level in sorted(latest.items()):
+            if current is None:
+                points.append((0.0, level))
+            elif level != current:
+                points.append((time, current))
+                points.append((time + EDGE, level))
+            current = level
+        return " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
+
+
+def conversion(timeline, start, x, shifted, preload):
+    """One conversion from cycle 0 at start; returns (end of the b0 trial, result)."""
+    half = PERIOD / 2
+    timeline.set_code(start, preload)
+    timeline.set(start, "shift_dn", 0)
+    timeline.set(start + half, "drv_en", 0)
+    timeline.set(start + half, "top_samp", 1)
+    timeline.set(start + PERIOD, "track", 1)
+    timeline.set(start + 5 * PERIOD, "top_samp", 0)
+    timeline.set(start + 5 * PERIOD + half, "track", 0)
+    trials, result = sar_trials(x + (ALPHA_UNITS if shifted else 0))
+    timeline.set(start + 6 * PERIOD, "drv_en", 1)
+    timeline.set(start + 6 * PERIOD, "shift_dn", shifted)
+    for index, trial in enumerate(trials):
+        timeline.set_code(start + (6 + index) * PERIOD, trial)
+    return start + 16 * PERIOD, result
+
+
+
+# ---------------------------------------------------------------- deck pieces
+def control_lines(timeline, vdd):
+    lines = ["* control, through transistor buffers"]
+    for name in SIGNALS:
+        lines.append(f"vs_{name} {name}_s 0 pwl({timeline.pwl(name, vdd)})")
+        lines.append(f"xb_{name} vdda 0 {name}_s {name} ctrl_buf")
+    return lines
+
+
+def block_lines():
+    bits = " ".join(f"dac{bit}" for bit in reversed(range(10)))
+    plates = " ".join(f"bot{bit}" for bit in reversed(range(10)))
+    return [
+        "* blocks",
+        "xbias vdda 0 pd nbias bias",
+        "xvcm vdda 0 pd fast vcm vcm",
+        "xboot vdda 0 vin track gboost bootstrap",
+        f"xdrv vdda 0 vref vin gboost track drv_en {bits} shift_dn pd {plates} botd bots cdac_drivers",
+        f"xarray top {plates} botd bots cdac_array",
+        "xtopsw vdda 0 vcm top hold top_samp topsw",
+        "xpre vdda 0 pd nbias top hold outp outn preamp",
+        "cw_top top 0 30f",
+        "cw_hold hold 0 30f",
+    ]
+
+
+
+# ---------------------------------------------------------------- figures
+MEASURE = re.compile(r"^\s*(read_\w+)\s*=\s*([-+0-9.eE]+)")
+WEIGHT = re.compile(r"^\s*weight_(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def parse_reads(text, expected):
+    reads = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            reads[match.group(1)[5:]] = float(match.group(2))
+    missing = set(expected) - reads.keys()
+    if missing:
+        raise BenchError(f"measures missing: {' '.join(sorted(missing))}")
+    return reads
+
+
+# ---------------------------------------------------------------- group weights
+def weight_deck(header, netlist):
+    """AC deck of the array alone: each group driven in turn, top held at ground."""
+    plates = " ".join(GROUPS)
+    lines = [
+        "array group weights",
+        f".include {header}",
+        f".include {netlist}",
+        "vtop top 0 0",
+    ]
+    lines += [f"vg_{group} {group} 0 dc 0 ac 0" for group in GROUPS]
+    lines += [f"xarray top {plates} cdac_array", ".control"]
+    for group in GROUPS:
+        lines += [
+            f"alter @vg_{group}[acmag] = 1",
+            f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+            f"let weight = abs(imag(i(vtop))) / (2 * pi * {AC_HZ:g})",
+            f'echo "weight_{group} = $&weight"',
+            f"alter @vg_{group}[acmag] = 0",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_weights(text):
+    weights = {}
+    for line in text.splitlines():
+        match = WEIGHT.match(line)
+        if match:
+            weights[match.group(1)] = float(match.group(2))
+    missing = set(GROUPS) - weights.keys()
+    if missing:
+        raise BenchError(f"group weights missing: {' '.join(sorted(missing))}")
+    if not all(value > 0 for value in weights.values()):
+        raise BenchError("a group weight is not positive")
+    return weights
+
+
+def step_weight(weights, high, low):
+    """Charge of the DAC step from code high to code low, in mean LSB units."""
+    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
+    moved = 0.0
+    for bit in range(10):
+        change = ((high >> bit) & 1) - ((low >> bit) & 1)
+        moved += change * weights[f"bot{bit}"]
+    return moved / unit
+
+
+
+def code_weight(weights, code):
+    """DAC level of a code in mean LSB units."""
+    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
+    return sum(weights[f"bot{bit}"] for bit in range(10) if (code >> bit) & 1) / unit
+
+
+# ---------------------------------------------------------------- run
+def simulate(path):
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log').name}")
+    return result.stdout
+
