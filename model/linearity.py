@@ -7,7 +7,7 @@ import numpy as np
 from . import histogram
 from .converter import CODES, TOP_CODE
 
-RAMP_HITS      = 64
+RAMP_HITS      = 256
 SINE_SAMPLES   = 8192
 SINE_CYCLES    = 1021        # prime, so every sample falls on its own phase
 SINE_AMPLITUDE = 506.0       # LSB, 0.1 dB below full scale to leave room for offset

@@ -93,12 +93,11 @@ def distribution_page(seeds, jobs, commit):
             rows.append(f"| {hits:>2} | {name:<24} | {stats['median']:.3f} | {stats['p90']:.3f} "
                         f"| {stats['p99']:.3f} | {stats['max']:.3f} | {100 * stats['above']:5.1f} % |")
         worst = summary(figures["worse of linear and step"], limit)
-        verdict = "meets" if worst["max"] <= limit else "misses"
         reading.append(
-            f"At {hits} hits a code the worse of the linear and step shapes {verdict} the "
-            f"{limit} LSB row on {100 * (1 - worst['above']):.1f} % of the {seeds} records "
-            f"(p99 {worst['p99']:.3f} LSB, largest {worst['max']:.3f} LSB). Noise alone gives "
-            f"{bounds[hits]:.3f} LSB at 3 sigma at the worst code.")
+            f"At {hits} hits a code, {100 * worst['above']:.1f} % of the {seeds} records exceed the "
+            f"{limit} LSB row in the worse of the linear and step shapes (p99 {worst['p99']:.3f} LSB, "
+            f"largest {worst['max']:.3f} LSB). Noise alone gives {bounds[hits]:.3f} LSB at 3 sigma "
+            f"at the worst code.")
 
     table = "\n".join(rows)
     return f"""# USER-SMILE error distribution
@@ -146,7 +145,8 @@ def linearity_sample(item):
                                      noise_lsb=LINEARITY_NOISE)
     record = linearity.ramp(converter, seed=1_000_000 + seed)
     return (float(np.abs(record.inl[1:]).max()), float(np.abs(record.dnl[1:-1]).max()),
-            linearity.sndr(converter, seed=2_000_000 + seed))
+            linearity.sndr(converter, seed=2_000_000 + seed),
+            float(np.any(record.counts[1:-1] == 0)))
 
 
 def linearity_page(samples, jobs, commit):
@@ -166,7 +166,8 @@ def linearity_page(samples, jobs, commit):
         reading.append(
             f"At {100 * sigma:.2f} % the DNL stays within {DNL_LIMIT} LSB on "
             f"{100 * (1 - dnl['above']):.1f} % of the samples and the SNDR reaches {SNDR_LIMIT:.0f} dB "
-            f"on {100 * (1 - sndr['above']):.1f} %.")
+            f"on {100 * (1 - sndr['above']):.1f} %. {100 * results[:, 3].mean():.1f} % of the samples "
+            f"miss a code.")
 
     table = "\n".join(rows)
     return f"""# Full-record linearity under mismatch
