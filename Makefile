@@ -15,6 +15,7 @@ all: build
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 # ---------------------------------------------------------------- build
 build: rtl stress layout

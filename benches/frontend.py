@@ -9,6 +9,7 @@ VCM, bootstrap, plate drivers, array, top switch and preamplifier, with the
 control signals fed from PWL sources through transistor buffers.
 """
 
+import os
 import re
 import subprocess
 
@@ -202,7 +203,9 @@ def code_weight(weights, code):
 
 # ---------------------------------------------------------------- run
 def simulate(path):
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                            env=environment)
     path.with_suffix(".log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log').name}")

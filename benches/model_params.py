@@ -335,7 +335,7 @@ def measure(environment, folder, weights):
     offset = offset_mv(run(folder, "model_offset", offset_deck(header, netlist)))
     noise = figures(run(folder, "model_noise", noise_deck(header, netlist)), ["gain_dc", "hold_f", "onoise_v"])
     top_f = sum(weights.values()) + 30e-15
-    noise_v = math.sqrt(input_noise_v(noise) ** 2 + ktc_v(top_f, kelvin) ** 2 + ktc_v(noise["hold_f"], kelvin) ** 2)
+    sample_v = math.sqrt(ktc_v(top_f, kelvin) ** 2 + ktc_v(noise["hold_f"], kelvin) ** 2)
 
     alpha = model_alpha(weights)
     leak = figures(run(folder, "model_leak", leak_deck(header, netlist, -alpha * slope)),
@@ -346,7 +346,8 @@ def measure(environment, folder, weights):
         "alpha": alpha + leak_alpha(leak, weights, vref),
         "alpha_leak": leak_alpha(leak, weights, vref),
         "offset_lsb": offset * 1e-3 / slope,
-        "noise_lsb": noise_v / slope,
+        "decision_noise_lsb": input_noise_v(noise) / slope,
+        "sample_noise_lsb": sample_v / slope,
         "sampler_bow": sampler_bow(results),
         "sampler": results,
         "residue": max((result["residue"] for result in results), key=abs),
@@ -363,9 +364,31 @@ def report(params):
     return [
         f"* model alpha from the array: {params['alpha'] - params['alpha_leak']:.4f} LSB, "
         f"top-switch leakage term {params['alpha_leak']:+.5f} LSB",
-        f"* model offset {params['offset_lsb']:+.3f} LSB, noise {params['noise_lsb']:.3f} LSB rms "
-        f"(estimate from .noise and kT/C)",
+        f"* model offset {params['offset_lsb']:+.3f} LSB, decision noise {params['decision_noise_lsb']:.3f} LSB rms "
+        f"(estimate from .noise), kT/C {params['sample_noise_lsb']:.3f} LSB rms",
         f"* model sampler bow {bow.max() - bow.min():.3f} LSB peak to peak, not seen by the shift",
         f"* model driver residue at the decision {params['residue']:+.2e} of each step",
         f"* model unit sigma {100 * params['unit_sigma']:.3f} percent (PDK matching figure)",
     ]
+
+
+# ---------------------------------------------------------------- converter
+def converter(params, seed):
+    """The model converter at this corner, with the kit's unit mismatch drawn from seed."""
+    import numpy
+    from model import Converter, unit_capacitances
+
+    weights = params["weights"]
+    units = unit_capacitances(params["unit_sigma"], numpy.random.default_rng(seed))
+    counts = 2 ** numpy.arange(9, -1, -1)
+    bits = numpy.array([weights[f"bot{bit}"] for bit in reversed(range(10))]) * units.bits / counts
+    shift = weights["bots"] * units.shift / 61
+    bow = params["sampler_bow"]
+    return Converter.from_capacitances(
+        bits, shift, dummy=weights["botd"] * units.dummy,
+        alpha_extra_lsb=params["alpha_leak"],
+        offset_lsb=params["offset_lsb"],
+        noise_lsb=params["sample_noise_lsb"],
+        decision_noise_lsb=params["decision_noise_lsb"],
+        driver=driver_error(params["residue"]),
+        sampler=lambda level: numpy.polyval(bow, level))

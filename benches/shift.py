@@ -18,21 +18,37 @@ with Vd = V(top) - V(hold) and W the weight of the step R to C in mean LSB
 units, from an AC run of the array netlist at the same corner (exactly 61 on
 the schematic array).
 
+The model then takes its parameters from its own block runs (model_params)
+and gives alpha from the array's capacitances, never from the readings above;
+model_diff_lsb is its largest distance from them. The model converter with
+the kit's unit mismatch also runs the USER-SMILE self-test, at four and at
+32 hits a code.
+
 Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF, and prints alpha at each level,
-alpha_mean_lsb and alpha_pp_lsb.
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF, SIGNOFF_TEMP and SIGNOFF_SEED.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import sys
+
+# one BLAS thread, as signoff gives this command one core
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy  # noqa: E402
 
 from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
                       WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
                       conversion, ideal_input, parse_reads, parse_weights, sar_trials, simulate,
                       step_weight, weight_deck)
 import model_params
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import sampler_inl, usersmile_worst  # noqa: E402
+from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
 
 # ---------------------------------------------------------------- plan
 LEVELS_OHM = [526.3, 3699.0, 10000.0, 27040.0, 80910.0]
@@ -180,12 +196,24 @@ def main(argv):
         for line in model_params.report(params):
             print(line)
         difference = model_difference([params["alpha"]] * len(alphas), alphas)
-    except BenchError as error:
+
+        # self-test: the row's record and the one of 32 hits a code
+        converter = model_params.converter(params, environment["seed"])
+        noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])
+        error, shape = usersmile_worst(converter, 4, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP, seed=environment["seed"])
+        error32, shape32 = usersmile_worst(converter, 32, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP,
+                                           seed=environment["seed"])
+        bow = sampler_inl(converter)
+        print(f"* USER-SMILE worst shape {shape} at 4 hits a code, {shape32} at 32")
+        print(f"* sampler INL {numpy.abs(bow).max():.3f} LSB, which the self-test cannot see")
+    except (BenchError, ValueError) as error:
         print(f"shift: {error}", file=sys.stderr)
         return 1
     print(f"alpha_mean_lsb = {mean:.4f}")
     print(f"alpha_pp_lsb = {alpha_spread(alphas):.4f}")
     print(f"model_diff_lsb = {difference:.4f}")
+    print(f"usersmile_error_lsb = {error:.4f}")
+    print(f"usersmile_error_32_lsb = {error32:.4f}")
     return 0
 
 

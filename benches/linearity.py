@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# ============================================================================
+# linearity.py  full-record DNL and SNDR of the model under mismatch
+# ============================================================================
+"""Print dnl_lsb and sndr_db of the model converter at this corner and seed.
+
+The model takes every parameter from its own block runs (model_params) on
+this run's header and netlist, and draws the array's unit mismatch from the
+kit's MIM matching figure with SIGNOFF_SEED. The DNL comes from a dense ramp
+of 256 hits a code, the SNDR from a coherent sine of 8192 samples.
+"""
+
+import os
+import pathlib
+import sys
+
+# one BLAS thread, as signoff gives this command one core
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import model_params  # noqa: E402
+from frontend import BenchError, parse_weights, simulate, weight_deck  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import dnl, inl, sndr  # noqa: E402
+
+
+def main():
+    try:
+        environment = {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        print(f"linearity: environment incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        path = folder / "weights.sp"
+        path.write_text(weight_deck(environment["header"], environment["netlist"]))
+        weights = parse_weights(simulate(path))
+        params = model_params.measure(environment, folder, weights)
+        for line in model_params.report(params):
+            print(line)
+        converter = model_params.converter(params, environment["seed"])
+        figures = {
+            "inl": inl(converter, seed=environment["seed"]),
+            "dnl": dnl(converter, seed=environment["seed"]),
+            "sndr": sndr(converter, seed=environment["seed"]),
+        }
+    except (BenchError, ValueError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    print(f"* largest INL {figures['inl']:.3f} LSB, seed {environment['seed']}")
+    print(f"dnl_lsb = {figures['dnl']:.4f}")
+    print(f"sndr_db = {figures['sndr']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

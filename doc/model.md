@@ -90,7 +90,7 @@ make target from the model and names the commit that made it.
 | Target | Page | Content |
 |---|---|---|
 | make usersmile-distribution | doc/usersmile-distribution.md | error over 500 mismatch samples for each alpha shape at 4 and 32 hits a code |
-| make linearity-record | doc/linearity-record.md | INL, DNL and SNDR over 500 mismatch samples at the budget's unit sigma and at the kit model's |
+| make linearity-record | doc/linearity-record.md | INL, DNL and SNDR over 500 mismatch samples at the unit sigma of the kit's MIM matching figure |
 
 Both targets are in model/model.mk and run two worker processes with one BLAS
 thread each.
