@@ -9,7 +9,7 @@ CONFIG  := signoff/ntcsar.toml
 CELLS   := bias vcm bootstrap cdac_drivers cdac_array topsw preamp latch ctrl_buf
 NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 
-.PHONY: all build stress test unit signoff pending demo tables alpha-known offset300 crossings clean
+.PHONY: all build stress test unit signoff pending demo tables flow alpha-known offset300 crossings clean
 
 all: build
 
@@ -57,6 +57,10 @@ demo: build
 
 tables:
 	$(PYTHON) tables/make_tables.py
+
+# stock OpenROAD flow on the logic, as the flow bench runs it
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 # ---------------------------------------------------------------- recorded runs
 # Known answers of the shift bench on the schematic array: 61 and 62 shift

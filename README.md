@@ -13,9 +13,9 @@ Every analog block is a hand-written transistor circuit on the kit's devices.
 The conversion control is synthesisable SystemVerilog, co-simulated in ngspice
 through d_cosim with Icarus. In this revision every block is transistors and
 the DAC array is drawn: the channel and the shift bench simulate the array's
-extraction, with the other blocks on the schematic. The Python model, the
-USER-SMILE estimator, the logic's own bench and flow, and the datasheet are
-not built yet.
+extraction, with the other blocks on the schematic. The logic goes through
+the kit's stock OpenROAD flow. The Python model, the USER-SMILE estimator, the
+logic's own bench and the datasheet are not built yet.
 
 ## 1. Design
 
@@ -110,7 +110,11 @@ The following table gives the locked rows of the specification.
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
 | alpha_agreement, usersmile_inl | 0.25, 0.3 LSB | | | | model not built |
 | dnl_mismatch, sndr (stretch) | 0.5 LSB, 58 dB | | | | model not built |
-| logic and flow rows | | | | | not built |
+| flow_violations, routing and DRC after the stock flow | 0 | 0 | sky130hd | routed logic | met |
+| flow_setup_slow, flow_setup_fast, 5 % derate | 0 ns | 2.229 ns | slow Liberty | routed logic, OpenRCX | met (3.913 ns fast) |
+| flow_hold_slow, flow_hold_fast, 5 % derate | 0 ns | 0.219 ns | fast Liberty | routed logic, OpenRCX | met (0.828 ns slow) |
+| logic_leakage (stretch) | | 1.87 nW | typical Liberty | routed logic | reported |
+| logic rows | | | | | not built |
 
 The following table gives the project's own rows.
 
@@ -156,8 +160,8 @@ both whole.
 
 ## 4. Setting up and testing
 
-The machine image carries ngspice, Icarus Verilog, the SKY130 kit and
-`signoff`. The two commands are:
+The machine image carries ngspice, Icarus Verilog, the SKY130 kit,
+OpenROAD-flow-scripts with OpenROAD, Yosys and KLayout, and `signoff`. The two commands are:
 
 ```
 bash .ci/run        # installs what the project uses, then runs make test
@@ -165,7 +169,9 @@ make test           # the test command: unit tests, logic testbench, signoff run
 ```
 
 `make demo` converts at the typical corner at the five levels and prints the
-plain and shifted codes, and `make tables` rebuilds the sizing tables. Three
+plain and shifted codes, and `make tables` rebuilds the sizing tables. `make flow`
+runs the kit's stock OpenROAD flow on the logic into build/flow and prints the
+figures of the flow bench (flow/flow.py). Three
 targets make runs that are too long for CI and record their results, failures
 too:
 
