@@ -4,13 +4,14 @@
 * The pair runs in weak inversion, so its gm follows the tail current, which
 * the bias cell makes nearly PTAT. Gain and time constant with the latch as
 * load, from the comparator bench:
-*   tt       10.6   0.83 ns
-*   ss_cold  9.5    0.99 ns
-*   ff_hot   11.3   0.87 ns
+*   tt       10.6   4.85 ns
+*   ss_cold  9.4    6.04 ns
+*   ff_hot   11.3   4.04 ns
 * Input common mode 0.52 VDDA leaves the tail 0.18 V above Vdsat at ss_cold.
-* Cascodes keep the latch's precharge kick off the pair. Over the channel
-* bench (schematic, rntc 80910) the outputs rise to 2.47 V at tt and 2.84 V
-* at ff_hot for a few ns, while the pair sees at most 1.57 V and 1.71 V.
+* Cascodes keep the latch's precharge kick off the pair. Before the band
+* limit, over the channel bench (schematic, rntc 80910), the outputs rose to
+* 2.47 V at tt and 2.84 V at ff_hot for a few ns, while the pair saw at most
+* 1.57 V and 1.71 V.
 
 .subckt preamp VDDA VSS pd nbias inp inn outp outn
 
@@ -18,6 +19,13 @@
 * 90 kOhm: 0.45 V of drop at 5 uA a side keeps the latch inputs at VDDA - 0.45 V.
 xrln   VDDA  outn  VSS sky130_fd_pr__res_high_po w=0.35 l=90
 xrlp   VDDA  outp  VSS sky130_fd_pr__res_high_po w=0.35 l=90
+
+* ---------------------------------------------------------------- band limit
+* 25 fF across the outputs sets the differential time constant near 5 ns at
+* tt, which cuts the input noise integrated over the band from 0.24 to 0.09
+* LSB rms (model's .noise run, tt) and still settles the MSB step to 0.5 LSB
+* in under 40 ns at ss_cold.
+xcbw   outp  outn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * ---------------------------------------------------------------- input pair
 * 40 um^2 a device for 1.4 mV of pair offset sigma. 0.125 uA/um at L = 1 um,
