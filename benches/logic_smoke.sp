@@ -7,9 +7,10 @@ ntcsar_ctrl smoke test in d_cosim with bridges and buffers
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------- system inputs
-* 8 MHz clock with 1 ns edges, reset released at 100 ns, pd at 300 ns
+* 8 MHz clock with 1 ns edges, reset released at 200 ns after two clock cycles,
+* pd at 300 ns
 vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-vrst   rst_src   0 pwl(0 0 100n 0 101n {vdd})
+vrst   rst_src   0 pwl(0 0 200n 0 201n {vdd})
 vpd    pd_src    0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vshift shift_src 0 {vdd}
 

@@ -32,7 +32,8 @@ cntc   vin    0   10n
 * the clock source stops in a low phase
 vclkp  clk_p   0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 bclk   clk_s   0 v=v(clk_p)*(time < {t_clkstop})
-vrst   rst_s   0 pwl(0 0 100n 0 101n {vdd})
+* RST_N spans two clock cycles, so that the logic is cleared before its release
+vrst   rst_s   0 pwl(0 0 200n 0 201n {vdd})
 vpd    pd_s    0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0 {t_pd} 0 {t_pd+1n} {vdd})
 vshift shift_s 0 {vdd}
 rclk   clk_s   clk   100

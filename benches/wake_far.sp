@@ -44,7 +44,8 @@ vselp  selp   0   pwl(0 0 {t_swap} 0 {t_swap+1n} 1 {t_swap+300n} 1 {t_swap+301n}
 * PD is requested during the first conversion, so that its code is kept.
 * The clock runs throughout.
 vclk   clk_s   0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-vrst   rst_s   0 pwl(0 0 100n 0 101n {vdd})
+* RST_N spans two clock cycles, so that the logic is cleared before its release
+vrst   rst_s   0 pwl(0 0 200n 0 201n {vdd})
 vpd    pd_s    0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0 {t_pd} 0 {t_pd+1n} {vdd} {t_wake} {vdd} {t_wake+1n} 0)
 vshift shift_s 0 {vdd}
 rclk   clk_s   clk   100

@@ -91,7 +91,10 @@ The following table lists the findings of the first review.
        percent and at full scale. Row powerdown_top_min is met (the top plate
        stays at or above 0 V). Row powerdown_stress is missed, now by the
        MSB plate driver and, at ff_hot, by nodes that overshoot a 1.98 V
-       rail (R3). Reset is not ordered (signoff/pending: reset_entry).
+       rail (R3). Reset in mid-conversion takes the same entry. The logic
+       bench checks its order from every cycle (row logic_bench), but no
+       transistor bench runs it yet (signoff/pending:
+       reset_entry_transistors).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate

@@ -5,9 +5,7 @@
 RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/ntcsar_ctrl.sv
 RTL_COSIM   := rtl/ntcsar_ctrl_cosim.sv
-RTL_TB      := tests/rtl/ntcsar_ctrl_tb.sv
 IVERILOG    ?= iverilog
-VVP         ?= vvp
 
 .PHONY: rtl rtl-test
 
@@ -18,12 +16,12 @@ $(RTL_BUILD)/ntcsar_ctrl.vvp: $(RTL_SOURCES) $(RTL_COSIM)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s ntcsar_ctrl_cosim -o $@ $^
 
-# The testbench prints its count of passed and failed checks last, and the
-# grep turns a failed check into a failed target.
-rtl-test: $(RTL_BUILD)/ntcsar_ctrl_tb.vvp
-	$(VVP) -n $< | tee $(RTL_BUILD)/ntcsar_ctrl_tb.log
-	@tail -n 1 $(RTL_BUILD)/ntcsar_ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
-
-$(RTL_BUILD)/ntcsar_ctrl_tb.vvp: $(RTL_SOURCES) $(RTL_TB)
+# Both Icarus benches, as signoff runs them. rtl_bench.py prints the count of
+# failed checks or unknown outputs only when its testbench ran to the end, and
+# the grep turns a missing or non-zero count into a failed target.
+rtl-test:
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s ntcsar_ctrl_tb -o $@ $^
+	$(PYTHON) benches/rtl_bench.py logic --dir $(RTL_BUILD)/logic | tee $(RTL_BUILD)/logic.figure
+	@grep -qx 'failures = 0' $(RTL_BUILD)/logic.figure
+	$(PYTHON) benches/rtl_bench.py reset --dir $(RTL_BUILD)/reset | tee $(RTL_BUILD)/reset.figure
+	@grep -qx 'unknowns = 0' $(RTL_BUILD)/reset.figure

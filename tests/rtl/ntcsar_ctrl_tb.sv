@@ -9,6 +9,9 @@ module ntcsar_ctrl_tb;
     localparam int  ALPHA  = 61;
     localparam int  SETTLE = 10;
 
+    // reset entry, cycles from RST_N low to the power-down levels
+    localparam int  RESET_CYCLES = 16;
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
@@ -20,7 +23,10 @@ module ntcsar_ctrl_tb;
 
     ntcsar_ctrl dut (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock stops in its low phase while clock_on is low.
+    bit clock_on = 1'b1;
+
+    always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
 
     // ------------------------------------------------------------------------
     // Comparator model
@@ -54,8 +60,9 @@ module ntcsar_ctrl_tb;
     // Monitors
     // ------------------------------------------------------------------------
 
-    bit overlap_seen = 1'b0;
-    bit unknown_seen = 1'b0;
+    bit overlap_seen  = 1'b0;
+    bit same_edge     = 1'b0;
+    bit unknown_seen  = 1'b0;
     bit reset_applied = 1'b0;
 
     wire [29:0] outputs = {drv_en, track, top_samp, dac, shift_dn, cmp_clk, pd_a, fast,
@@ -66,6 +73,19 @@ module ntcsar_ctrl_tb;
             overlap_seen = 1'b1;
             $display("drv_en and track both high at %0.1f ns", $realtime);
         end
+
+    // The outputs are read before the edge's flops update.
+    always @(clk) begin : edge_watch
+        logic drv_before, track_before;
+        drv_before   = drv_en;
+        track_before = track;
+        #(SETTLE);
+        if (!$isunknown({drv_before, track_before}) && drv_en !== drv_before && track !== track_before
+            && !same_edge) begin
+            same_edge = 1'b1;
+            $display("drv_en and track changed at one edge, %0.1f ns", $realtime - SETTLE);
+        end
+    end
 
     always @(outputs or reset_applied)
         if (reset_applied && $isunknown(outputs) && !unknown_seen) begin
@@ -206,7 +226,7 @@ module ntcsar_ctrl_tb;
     // first code must come out at the 28th rising edge after it.
     real release_time;
 
-    task automatic wake_up(input bit by_reset);
+    task automatic release_pin(input bit by_reset);
         @(posedge clk);
         #1;
         if (by_reset)
@@ -214,6 +234,10 @@ module ntcsar_ctrl_tb;
         else
             pd = 1'b0;
         release_time = $realtime;
+    endtask
+
+    task automatic wake_up(input bit by_reset);
+        release_pin(by_reset);
 
         for (int edge_count = 1; edge_count <= 2; edge_count++) begin
             after_rise();
@@ -242,6 +266,8 @@ module ntcsar_ctrl_tb;
         join_none
     endtask
 
+    // The clock is stopped once READY has fallen, and restarted before the
+    // next wake-up.
     task automatic power_down_entry();
         int      kept = expect_preload;
         levels_t want;
@@ -267,13 +293,149 @@ module ntcsar_ctrl_tb;
 
         after_rise();
         expect_state(POWER_DOWN, "entry complete");
+        check(ready === 1'b0, "ready low after the entry");
 
+        after_fall();
+        clock_on = 1'b0;
         repeat (4) begin
-            after_fall();
-            expect_state(POWER_DOWN, "power-down held");
+            #(PERIOD);
+            expect_state(POWER_DOWN, "power-down held, clock stopped");
         end
+        clock_on = 1'b1;
+
+        repeat (2) after_rise();
+        expect_state(POWER_DOWN, "power-down held, clock restarted");
 
         is_ready = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset entry
+    // ------------------------------------------------------------------------
+
+    // RST_N falls 30 ns after a rising edge and turns track off at once. The
+    // sequencer takes it at the second rising edge after, and from that edge
+    // on every half cycle must keep the order of the entry: no plate rises,
+    // the plates fall one a cycle and MSB first with the top switch already
+    // closed and pd_a low, the shift plate falls after them and pd_a rises
+    // last. Returns with the outputs at their power-down levels, 10 ns after
+    // a rising edge.
+    int longest_entry = 0;
+
+    task automatic reset_entry(input string where, input bit pulse);
+        levels_t    previous, current;
+        logic [9:0] dropped, kept, raised;
+        int         rising = 0;
+        bit         order_kept = 1'b1;
+        bit         asleep = 1'b0;
+        bit         plates_moved;
+
+        #20;
+        previous = observed();
+        rst_n = 1'b0;
+        #1;
+        check(data === 10'd0 && shifted === 1'b0 && valid === 1'b0,
+              $sformatf("%s: data, shifted and valid cleared by RST_N", where));
+        current = observed();
+        previous.valid = 1'b0;
+        previous.track = 1'b0;
+        check(current === previous, $sformatf("%s: RST_N at once turns track off and moves nothing else\n  before %s\n  after  %s",
+                                              where, describe(previous), describe(current)));
+        if (pulse)
+            fork #(PERIOD) rst_n = 1'b1; join_none
+
+        for (int half = 1; half <= 2 * RESET_CYCLES && !asleep; half++) begin
+            if (half % 2) begin
+                after_fall();
+            end else begin
+                after_rise();
+                rising++;
+            end
+            current = observed();
+
+            if (rising >= 2) begin
+                dropped      = previous.dac & ~current.dac;
+                kept         = previous.dac & current.dac;
+                raised       = current.dac & ~previous.dac;
+                plates_moved = dropped != 10'd0 || current.shift_dn && !previous.shift_dn
+                               || current.drv_en && !previous.drv_en;
+
+                if (raised != 10'd0 || previous.shift_dn && !current.shift_dn) begin
+                    order_kept = 1'b0;
+                    $display("  %s: a plate rose in the entry at %0.1f ns", where, $realtime);
+                end
+                if ($countones(dropped) > 1 || dropped != 10'd0 && kept > dropped) begin
+                    order_kept = 1'b0;
+                    $display("  %s: plates not cleared one a cycle, MSB first, at %0.1f ns", where, $realtime);
+                end
+                if (plates_moved && !(previous.top_samp && current.top_samp && !current.pd_a && !previous.track)) begin
+                    order_kept = 1'b0;
+                    $display("  %s: a plate moved with the top switch open or VCM down at %0.1f ns",
+                             where, $realtime);
+                end
+                if (current.cmp_clk) begin
+                    order_kept = 1'b0;
+                    $display("  %s: cmp_clk high in the entry at %0.1f ns", where, $realtime);
+                end
+            end
+
+            if (current.pd_a && !previous.pd_a
+                && !(previous.dac == 10'd0 && previous.shift_dn && current.top_samp)) begin
+                order_kept = 1'b0;
+                $display("  %s: pd_a rose before the plates were at VSS at %0.1f ns", where, $realtime);
+            end
+
+            asleep   = current === POWER_DOWN && half % 2 == 0;
+            previous = current;
+            if (asleep && rising > longest_entry)
+                longest_entry = rising;
+        end
+
+        check(order_kept, $sformatf("%s: entry in order", where));
+        check(asleep, $sformatf("%s: power-down levels within %0d cycles of RST_N", where, RESET_CYCLES));
+    endtask
+
+    // Holds RST_N until RESET_CYCLES after it fell, then wakes by its release.
+    task automatic reset_and_wake(input string where);
+        real fell = $realtime + 20.0;
+
+        reset_entry(where, 1'b0);
+        while ($realtime < fell + RESET_CYCLES * PERIOD) begin
+            after_fall();
+            expect_state(POWER_DOWN, $sformatf("%s: held in reset", where));
+        end
+
+        expect_preload = 512;
+        last_shifted   = 1'b0;
+        is_ready       = 1'b0;
+        wake_up(1'b1);
+    endtask
+
+    // A plain and a shifted conversion, entered after a shifted one, with the
+    // input set for the given shifted code.
+    task automatic shifted_pair(input int code);
+        vin = code - ALPHA;
+        repeat (2) convert(0, 1'b0);
+        check(last_shifted && last_code == code && expect_preload == clamp(code - ALPHA),
+              $sformatf("shifted code %0d pre-loads %0d", code, expect_preload));
+    endtask
+
+    // A one-cycle RST_N pulse in the given cycle of a plain conversion. The
+    // entry finishes after release and the channel wakes from mid-scale.
+    task automatic reset_pulse(input int cycle, input int input_code);
+        vin = input_code;
+        do convert(0, 1'b0); while (!last_shifted);
+        repeat (cycle) after_rise();
+        reset_entry($sformatf("one-cycle reset pulse in cycle %0d", cycle), 1'b1);
+
+        expect_preload = 512;
+        last_shifted   = 1'b0;
+        is_ready       = 1'b0;
+        after_rise();
+        expect_state(POWER_DOWN, "pulse: cleared before the wake-up");
+        after_rise();
+        convert(3, 1'b1);
+        check(last_code == input_code, "pulse: first code after the wake-up");
     endtask
 
     // ------------------------------------------------------------------------
@@ -284,12 +446,13 @@ module ntcsar_ctrl_tb;
         // reset into power-down
         rst_n = 1'b0;
         #1;
+        check(data === 10'd0 && shifted === 1'b0 && valid === 1'b0, "output register cleared in reset");
+
+        repeat (RESET_CYCLES) after_rise();
         reset_applied = 1'b1;
         check(!$isunknown(outputs), "no unknown output in reset");
         expect_state(POWER_DOWN, "in reset");
-        check(data === 10'd0 && shifted === 1'b0, "data and shifted cleared in reset");
 
-        repeat (3) after_rise();
         #20 rst_n = 1'b1;
         repeat (4) begin
             after_rise();
@@ -323,11 +486,15 @@ module ntcsar_ctrl_tb;
         repeat (2) convert(0, 1'b0);
         check(last_shifted, "alternation restarts with shift_en high");
 
-        // pre-load clamp, shifted code 40 pre-loads 0
-        vin = -21;
-        repeat (2) convert(0, 1'b0);
-        check(last_code == 40 && last_shifted && expect_preload == 0, "shifted code 40 pre-loads 0");
+        // pre-load of every shifted code from 0 to 61, clamped at 0, and above
+        for (int code = 0; code <= 61; code++)
+            shifted_pair(code);
+        shifted_pair(62);
+        shifted_pair(63);
+        shifted_pair(122);
+        shifted_pair(700);
         convert(0, 1'b0);
+        check(!last_shifted, "plain after the pre-load sweep");
 
         // power-down asserted in cycle 10 of a shifted conversion
         vin = 700;
@@ -351,26 +518,74 @@ module ntcsar_ctrl_tb;
         power_down_entry();
         wake_up(1'b0);
 
-        // asynchronous reset in mid-conversion, pd low throughout
-        repeat (8) after_rise();
-        #30 rst_n = 1'b0;
+        // reset in every cycle of a plain and of a shifted conversion
+        for (int cycle = 0; cycle <= 15; cycle++) begin
+            for (int want_shifted = 0; want_shifted <= 1; want_shifted++) begin
+                vin = cycle * 40 + 50;
+                do convert(0, 1'b0); while (last_shifted == want_shifted);
+                repeat (cycle) after_rise();
+                reset_and_wake($sformatf("reset in cycle %0d of a %s conversion", cycle,
+                                         want_shifted ? "shifted" : "plain"));
+                check(last_code == vin && !last_shifted, "first code after reset");
+            end
+        end
+
+        // reset in every cycle of the wake-up conversion
+        for (int edges = 0; edges <= 27; edges++) begin
+            request_pd_after(10);
+            convert(0, 1'b0);
+            power_down_entry();
+            vin = 900 - edges * 20;
+            release_pin(1'b0);
+            repeat (edges) after_rise();
+            reset_and_wake($sformatf("reset %0d cycles after PD release", edges));
+        end
+
+        // one-cycle RST_N pulses in tracking and in the trials
+        reset_pulse(2, 511);
+        reset_pulse(9, 811);
+
+        // reset in power-down is a plain reset, and mid-scale is pre-loaded
+        vin = 120;
+        request_pd_after(10);
+        convert(0, 1'b0);
+        power_down_entry();
+        check(expect_preload != 512, "a code other than mid-scale is kept");
+        #20 rst_n = 1'b0;
         #1;
-        expect_state(POWER_DOWN, "reset in mid-conversion");
-        check(data === 10'd0 && shifted === 1'b0, "data and shifted cleared by reset");
-        repeat (2) after_rise();
+        expect_state(POWER_DOWN, "reset in power-down");
+        repeat (2 * RESET_CYCLES) begin
+            after_fall();
+            expect_state(POWER_DOWN, "reset in power-down, held");
+        end
         expect_preload = 512;
-        last_shifted   = 1'b0;
-        is_ready       = 1'b0;
-        vin            = 1023;
-        wake_up(1'b1);
+        release_pin(1'b1);
+        repeat (4) begin
+            after_rise();
+            expect_state(POWER_DOWN, "released in power-down, pd high");
+        end
+        wake_up(1'b0);
+        check(last_code == 120 && !last_shifted, "first code after a reset in power-down");
+
+        // saturation of a shifted code
+        vin = 1023;
         convert(0, 1'b0);
         check(last_code == 1023 && last_shifted, "shifted code saturates at 1023");
 
         check(!overlap_seen, "drv_en and track never high together");
+        check(!same_edge, "drv_en and track never change at one edge");
         check(!unknown_seen, "no unknown output after reset");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("longest reset entry: power-down levels at rising edge %0d after RST_N", longest_entry);
+        $display("summary: checks=%0d failures=%0d", passed + failed, failed);
         $finish(0);
+    end
+
+    // simulated-time limit, so that a hung sequence ends without a summary
+    initial begin
+        #(5_000_000);
+        $display("time limit reached");
+        $fatal(1);
     end
 
 endmodule
