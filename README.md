@@ -13,9 +13,9 @@ Every analog block is a hand-written transistor circuit on the kit's devices.
 The conversion control is synthesisable SystemVerilog, co-simulated in ngspice
 through d_cosim with Icarus. In this revision every block is transistors and
 the DAC array is drawn: the channel and the shift bench simulate the array's
-extraction, with the other blocks on the schematic. The Python model, the
-USER-SMILE estimator, the logic's own bench and flow, and the datasheet are
-not built yet.
+extraction, with the other blocks on the schematic. The logic has its own
+testbench and reset test in Icarus. The Python model, the USER-SMILE
+estimator, the logic's flow and the datasheet are not built yet.
 
 ## 1. Design
 
@@ -58,7 +58,7 @@ The channel's ports are given in the following table.
 | VREF | input | reference of the DAC and of the thermistor divider |
 | VIN | input | divider node |
 | CLK | input | 8 MHz, 16 cycles a conversion; must run until READY falls after PD |
-| RST_N | input | asynchronous reset into power-down |
+| RST_N | input | reset into power-down, held low for 16 CLK cycles with CLK running |
 | PD | input | power-down request, entered in order at the end of the conversion |
 | SHIFT_EN | input | alternate plain and shifted conversions |
 | DATA[9:0] | output | code, updated with VALID |
@@ -72,6 +72,15 @@ fast rises and the DAC is pre-loaded with the code kept through power-down
 because it moves the plates from the kept code to VIN and the closed top switch
 passes that charge into vcm. The fast divider absorbs it, and fast falls at the
 first sampling instant. The first code comes 28 cycles (3.50 us) after release.
+
+RST_N turns the input switches off at once and clears DATA, SHIFTED and
+VALID. A conversion in progress is then left as PD leaves it, with the top
+and hold switches closed first, the plates taken to VSS one a cycle, MSB
+first, then the shift plate, then pd_a, after which the logic is cleared and
+the next wake-up pre-loads mid-scale. This takes at most 16 cycles, so RST_N
+must be held low for 16 cycles with CLK running. A shorter pulse is still
+taken, and the entry then finishes after release. In power-down the reset
+moves no analog output.
 
 The DAC array is drawn in common centroid by layout/cdac_array.py (gdstk): 31 x
 35 units of 1.5 x 1.5 um at a pitch of 3.35 x 3.0 um in a ring of 136 dummies,
@@ -110,7 +119,9 @@ The following table gives the locked rows of the specification.
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
 | alpha_agreement, usersmile_inl | 0.25, 0.3 LSB | | | | model not built |
 | dnl_mismatch, sndr (stretch) | 0.5 LSB, 58 dB | | | | model not built |
-| logic and flow rows | | | | | not built |
+| logic_bench, failed checks of the logic testbench | 0 | 0 | no corner | RTL in Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
+| flow rows | | | | | not built |
 
 The following table gives the project's own rows.
 
