@@ -11,8 +11,9 @@
 
 * ---------------------------------------------------------------- bit slice
 * wn, wp: rail drivers for a settling time constant under 3 ns on the slice's plate
-.subckt cdac_slice VDDA VSS VREF vin gboost en enb dac pd bot wn=0.42 wp=1   
+.subckt cdac_slice VDDA VSS VREF vin gboost gtb en enb dac pd bot wn=0.42 wp=1 wt=0.42
 xmsw   vin  gboost bot  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ input switch: 3 kOhm, tau 8 ns on the MSB, 1 fF of gate
+xmswp  bot  gtb    vin  VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.25 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58}  $ starts a plate at VREF as early as one at VSS
 xmnap  pg   dac    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2, minimum
 xmnbp  pg   en     VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2, minimum
 xmnan  pg   dac    pn   VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2 stack
@@ -41,22 +42,32 @@ xmebn  en    pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0
 xmbip  enb   en     VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ drives 12 slices
 xmbin  enb   en     VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
+* ---------------------------------------------------------------- PMOS track gate
+* gtb falls over about 10 ns, as gboost rises, so that the PMOS of a plate at
+* VREF turns on as early in the ramp as the NMOS of a plate at VSS.
+xmtip  tbi   track  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.19 as=0.19 pd=1.9 ps=1.9
+xmtin  tbi   track  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xrt1   tbi   gt1    VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrt2   gt1   gt2    VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrt3   gt2   gtb    VSS sky130_fd_pr__res_high_po w=0.35 l=150
+
 * ---------------------------------------------------------------- bit slices
 * MSB 2.8 pF: 2 um NMOS and 8 um PMOS give 350 and 450 Ohm at ss, -40 C
-xs9    VDDA VSS VREF vin gboost en enb dac9 pd bot9 cdac_slice wn=2    wp=8
-xs8    VDDA VSS VREF vin gboost en enb dac8 pd bot8 cdac_slice wn=1    wp=4
-xs7    VDDA VSS VREF vin gboost en enb dac7 pd bot7 cdac_slice wn=0.5  wp=2
-xs6    VDDA VSS VREF vin gboost en enb dac6 pd bot6 cdac_slice wn=0.42 wp=1   
-xs5    VDDA VSS VREF vin gboost en enb dac5 pd bot5 cdac_slice wn=0.42 wp=1   
-xs4    VDDA VSS VREF vin gboost en enb dac4 pd bot4 cdac_slice wn=0.42 wp=1   
-xs3    VDDA VSS VREF vin gboost en enb dac3 pd bot3 cdac_slice wn=0.42 wp=1   
-xs2    VDDA VSS VREF vin gboost en enb dac2 pd bot2 cdac_slice wn=0.42 wp=1   
-xs1    VDDA VSS VREF vin gboost en enb dac1 pd bot1 cdac_slice wn=0.42 wp=1   
-xs0    VDDA VSS VREF vin gboost en enb dac0 pd bot0 cdac_slice wn=0.42 wp=1   
+xs9    VDDA VSS VREF vin gboost gtb en enb dac9 pd bot9 cdac_slice wn=2    wp=8 wt=1
+xs8    VDDA VSS VREF vin gboost gtb en enb dac8 pd bot8 cdac_slice wn=1    wp=4 wt=0.5
+xs7    VDDA VSS VREF vin gboost gtb en enb dac7 pd bot7 cdac_slice wn=0.5  wp=2
+xs6    VDDA VSS VREF vin gboost gtb en enb dac6 pd bot6 cdac_slice wn=0.42 wp=1   
+xs5    VDDA VSS VREF vin gboost gtb en enb dac5 pd bot5 cdac_slice wn=0.42 wp=1   
+xs4    VDDA VSS VREF vin gboost gtb en enb dac4 pd bot4 cdac_slice wn=0.42 wp=1   
+xs3    VDDA VSS VREF vin gboost gtb en enb dac3 pd bot3 cdac_slice wn=0.42 wp=1   
+xs2    VDDA VSS VREF vin gboost gtb en enb dac2 pd bot2 cdac_slice wn=0.42 wp=1   
+xs1    VDDA VSS VREF vin gboost gtb en enb dac1 pd bot1 cdac_slice wn=0.42 wp=1   
+xs0    VDDA VSS VREF vin gboost gtb en enb dac0 pd bot0 cdac_slice wn=0.42 wp=1   
 
 * ---------------------------------------------------------------- dummy plate
 * tracks with the array, at VSS whenever the drivers are enabled
 xmdsw  vin   gboost botd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ as the bit switches
+xmdswp botd  gtb    vin  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ as the bit switches
 xmddn  botd  en     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ one unit
 xmdkp  botd  pd     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak power-down keeper
 
