@@ -9,7 +9,7 @@ CONFIG  := signoff/ntcsar.toml
 CELLS   := bias vcm bootstrap cdac_drivers cdac_array topsw preamp latch ctrl_buf
 NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 
-.PHONY: all build stress test unit signoff pending demo tables flow alpha-known offset300 crossings clean
+.PHONY: all build stress test unit signoff pending demo tables datasheet-plots flow alpha-known offset300 crossings clean
 
 all: build
 
@@ -58,6 +58,11 @@ demo: build
 
 tables:
 	$(PYTHON) tables/make_tables.py
+
+# datasheet curves from a whole signoff run (needs matplotlib)
+RUN ?= build/signoff/ntcsar
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # stock OpenROAD flow on the logic, as the flow bench runs it
 flow:

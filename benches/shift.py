@@ -211,6 +211,7 @@ def main(argv):
         return 1
     print(f"alpha_mean_lsb = {mean:.4f}")
     print(f"alpha_pp_lsb = {alpha_spread(alphas):.4f}")
+    print(f"model_alpha_lsb = {params['alpha']:.4f}")
     print(f"model_diff_lsb = {difference:.4f}")
     print(f"usersmile_error_lsb = {error:.4f}")
     print(f"usersmile_error_32_lsb = {error32:.4f}")

@@ -71,8 +71,13 @@ The following table lists the findings of the first review.
      - USER-SMILE at four hits a code cannot meet 0.3 LSB.
      - Serious
      - 32 hits a code for the binding row, four in the estimator's own tests.
-     - Not built yet (signoff/pending: estimator, usersmile_inl). The second
-       review (R2-5 below) changes the row back to four hits.
+     - The second review (R2-5 below) changes the row back to four hits.
+       Row usersmile_inl (shift bench, model converter from its own block
+       runs): 0.312, 0.297 and 0.311 LSB at tt, ss_cold and ff_hot at four
+       hits, 0.244, 0.240 and 0.229 LSB at 32 hits (clean-clone CI run of commit c3dc5bb). Missed and
+       listed, with three attempts in doc/attempts/usersmile_inl.md. make
+       usersmile-distribution records 500 seeds a shape
+       (doc/usersmile-distribution.md).
    * - D7
      - The sampler draws charge that the pre-load does not return; conversion
        error had no budget.
@@ -92,9 +97,11 @@ The following table lists the findings of the first review.
        stays at or above 0 V). Row powerdown_stress is missed, now by the
        MSB plate driver and, at ff_hot, by nodes that overshoot a 1.98 V
        rail (R3). Reset in mid-conversion takes the same entry. The logic
-       bench checks its order from every cycle (row logic_bench), but no
-       transistor bench runs it yet (signoff/pending:
-       reset_entry_transistors).
+       bench checks its order from every cycle (row logic_bench), and the
+       powerdown bench runs it on transistors with RST_N in cycle 7 (entry =
+       1): row reset_entry_top_min met at every corner (top plate at or
+       above 0 V), row reset_entry_stress missed by the same devices as
+       device_stress (clean-clone CI run of commit c3dc5bb).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate
@@ -108,8 +115,11 @@ The following table lists the findings of the first review.
      - The fault meant to move a model figure moved none.
      - Moderate
      - Plant the shift capacitor as 64 units, aimed at usersmile_inl.
-     - Not built yet (signoff/pending: fault_shift64); spice/cdac_array.py
-       takes --shift for it.
+     - Fault shift_64_units (tests/faults/shift_64_units.patch) wires three
+       dummy-ring units to the shift plate's track, so the extraction holds
+       64 shift units, and is aimed at usersmile_inl. The estimator's own
+       test with 64 units reads 0.64 to 0.91 LSB (tests/test_model_selftest.py).
+       Result of the faults check in the README.
    * - D11
      - CI time was undercounted.
      - Moderate
@@ -120,7 +130,10 @@ The following table lists the findings of the first review.
      - Moderate
      - The estimator's tests plant driver nonlinearity and report a sampler
        bow apart.
-     - Not built yet (signoff/pending: estimator).
+     - tests/test_model_selftest.py plants both. The shift bench prints the
+       model's sampler INL, which the self-test cannot see: 0.29, 0.42 and
+       0.21 LSB at tt, ss_cold and ff_hot (clean-clone CI run of commit c3dc5bb); the datasheet gives it as
+       its own line.
    * - D13
      - error_lsb written with the wrong unit.
      - Moderate
@@ -159,16 +172,21 @@ case, what was done and the run that covers it.
        top plate to 2.8 V.
      - Serious
      - The pre-load is clamped at 0.
-     - tests/rtl/ntcsar_ctrl_tb.sv checks a shifted code of 40. The logic
-       bench with shifted codes 0 to 61 and a V = 0 channel case are not
-       built yet (signoff/pending: logic_bench).
+     - Row logic_bench (tests/rtl/ntcsar_ctrl_tb.sv): the pre-load after
+       shifted codes 0 to 61 and above is checked, 0 failed checks. A V = 0
+       channel case on transistors is not run.
    * - R2-3
      - The alpha agreement row compares the measured alpha with itself.
      - Serious
      - The model's alpha will come from the intended unit counts and
        separately simulated block parameters; the shift bench's alpha is
        only the transistor side.
-     - Not built yet; the rule is in the pending row alpha_agreement.
+     - The model's alpha is the shift group's capacitance over the mean bit
+       unit from an AC run of the array netlist, plus a top-switch leakage
+       term from its own DC run (benches/model_params.py); it never reads
+       the level runs. Row alpha_agreement: 0.004, 0.006 and 0.019 LSB at
+       tt, ss_cold and ff_hot (clean-clone CI run of commit c3dc5bb). tests/test_shift.py shows that a
+       transistor alpha 2 LSB off fails the row.
    * - R2-4
      - Power-down never completes if the clock stops with PD.
      - Moderate
@@ -180,7 +198,8 @@ case, what was done and the run that covers it.
      - Moderate
      - The row runs at four hits a code against 0.3 LSB; the 32-hit result
        is printed beside it.
-     - Not built yet; the rule is in the pending row usersmile_inl.
+     - Row usersmile_inl at four hits, usersmile_error_32_lsb printed
+       beside it (see D6).
 
 3. Review of the first landing and the revised plan
 ===================================================
@@ -253,9 +272,10 @@ block on the schematic.
      - The self-test range ends at 94 percent of full scale, where the
        shifted code clips at 1023.
      - Moderate
-     - The estimator drops pairs with a clipped code, and the datasheet will
-       give the input range of valid pairs.
-     - Not built yet (signoff/pending: estimator, datasheet).
+     - The estimator drops pairs with a clipped code, and the datasheet
+       gives the input range of valid pairs.
+     - tests/test_model_usersmile.py drops pairs with a code of 0 or 1023;
+       the datasheet's self-test section gives x below 1023 - 61.
    * - R6
      - alpha_agreement could compare the bench with itself, and a bench with
        a 3.7 % bias read a 62-unit array inside 1.00 +- 0.05 LSB higher.

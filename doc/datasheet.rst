@@ -1,0 +1,225 @@
+=====================================================================
+ntcsar: 10-bit ratiometric SAR thermistor channel with USER-SMILE self-test
+=====================================================================
+
+1. Description
+==============
+
+ntcsar is a hard macro on SKY130 that reads a battery thermistor divider. The
+divider and the capacitor DAC share one reference, VREF, so the 10-bit code is
+the divider ratio and no absolute reference is needed. The channel converts at
+500 kS/s from an 8 MHz clock, 16 cycles a conversion, and gives its first
+valid code 3.5 us after power-down is released.
+
+A shift capacitor of 61 units sits beside the binary DAC of 1023 units. With
+SHIFT_EN high, every second conversion drops it with the MSB trial, so the
+code reads V + alpha, with alpha close to 61 LSB, and SHIFTED flags the code.
+From such pairs on any slowly drifting input, the USER-SMILE estimator
+(ultrafast stimulus error removal and segmented model identification of
+linearity errors) recovers the full INL in the field, without a precise
+stimulus.
+
+Every analog block is a transistor circuit on the kit's devices: a
+beta-multiplier bias with start-up, a vcm divider with a fast mode for
+wake-up, a bootstrapped bottom-plate sampler, the plate drivers, the MIM
+array, boosted top and hold switches, a cascoded resistor-loaded
+preamplifier and a StrongARM latch. The conversion control is synthesisable
+SystemVerilog and goes through the kit's stock OpenROAD flow on sky130hd.
+The DAC array is drawn in common centroid (figure 4) and simulated from its
+extraction in every channel and shift run.
+
+2. Ports
+========
+
+The following table gives the ports.
+
+============ ========= ==============================================================
+Port         Direction Function
+============ ========= ==============================================================
+VDDA         supply    analog supply, 1.62 to 1.98 V
+VDDD         supply    logic supply, 1.62 to 1.98 V
+VSS          supply    ground
+VREF         input     reference of the DAC and of the thermistor divider
+VIN          input     divider node, with 10 nF to VSS at the divider
+CLK          input     8 MHz; must run until READY falls after PD or RST_N
+RST_N        input     reset into power-down; held low for 16 CLK cycles with CLK running
+PD           input     power-down request, entered in order at the end of a conversion
+SHIFT_EN     input     alternate plain and shifted conversions
+DATA[9:0]    output    code, updated with VALID
+SHIFTED      output    DATA is a shifted conversion
+VALID        output    one-cycle pulse with each code
+READY        output    high from the first code after wake-up until power-down is complete
+============ ========= ==============================================================
+
+3. Operation
+============
+
+3.1 Conversion
+--------------
+
+The input is tracked on the bottom plates for four cycles while the top plate
+is held at vcm, and the sampling instant is the opening of the top switch.
+The ten trials take one cycle each, and the code leaves with VALID at the
+start of the next conversion, which pre-loads the DAC with the code just
+found (less 61 after a shifted conversion). The plates then start tracking
+near the input, so each sample draws only a residue from the 10 nF divider
+node. The following table gives one conversion.
+
+===== =========================================== ==================================
+Cycle Rising edge                                 Falling edge
+===== =========================================== ==================================
+0     code out with VALID, DAC pre-loaded          drivers off, top switch closed
+1     input switches on (tracking)
+5     top switch opens (sampling instant)          input switches off
+6     drivers on, MSB trial, shift plate dropped   latch decides b9
+7-15  previous bit stored, next trial set          latch decides b8 to b0
+===== =========================================== ==================================
+
+3.2 Wake-up and power-down
+--------------------------
+
+After PD is released, two flops synchronise it. The bias, vcm and comparator
+then start, the DAC is pre-loaded with the code kept through power-down
+(mid-scale after reset), and the first tracking lasts ten cycles with vcm's
+fast divider on, because the plates move from the kept code to VIN and the
+closed top switch passes that charge into vcm. The first code comes 28
+cycles (3.50 us) after release. Figure 2 shows vcm and the first codes.
+
+PD is taken at the end of a conversion. The top and hold switches close while
+vcm is still up, the plates go to VSS one a cycle, MSB first, then the shift
+plate, and then the analog is powered down and READY falls. The system may
+stop CLK once READY is low.
+
+3.3 Reset
+---------
+
+RST_N turns the input switches off at once and clears DATA, SHIFTED and
+VALID. A conversion in progress then takes the ordered entry of section 3.2,
+after which the logic is cleared and the next wake-up pre-loads mid-scale.
+This takes at most 16 cycles, so RST_N must be held low for 16 cycles with
+CLK running. The testbenches start the logic from unknown flops, which the
+logic clears at its first falling clock edge, and hold RST_N for 200 ns.
+
+3.4 Self-test
+-------------
+
+With SHIFT_EN high the channel alternates plain and shifted conversions. A
+pair is valid where neither code clips, which holds for an input x below
+1023 - 61 = 962 LSB (94 percent of full scale); the estimator drops every
+other pair. The estimator fits 16 + 8 + 8 segment values (the top four, the
+middle three and the bottom three bits of the code) and alpha by least
+squares, with the INL pinned to zero at both ends, and rebuilds the INL at
+every code. A shift applied after sampling cannot see the sampler's own
+error, so the sampler INL is given on its own line in section 4.
+
+4. Characteristics
+==================
+
+The figures below come from the clean-clone CI run of commit c3dc5bb
+(`bash .ci/run`, `signoff run` on both configurations) at the corners tt
+(27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and
+ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF equal to
+VDDA. The source says whether a figure comes from the transistor schematic
+with the extracted DAC array, from the schematic alone, from the extracted
+array alone, from the Python model fed by block runs at the corner, or from
+the logic. The input levels are 5, 27, 50, 73 and 89 percent of full scale.
+
+The following table gives the analog figures.
+
+============================================== ======= ======= ======= ======== ======= ==========================
+Figure                                         Min     Typ     Max     Limit    Unit    Source
+============================================== ======= ======= ======= ======== ======= ==========================
+Conversion error, plain and shifted codes      0.00    0.50    0.50    2.5      LSB     schematic, extracted DAC
+Wake-up, release to a settled code             3.50    3.50    3.50    5        us      schematic, extracted DAC
+First code's error beyond later codes          0       0       0       0.5      LSB     schematic, extracted DAC
+Active current, VDDA and VREF, 500 kS/s                23.6            120      uA      schematic, extracted DAC
+Power-down current, VDDA and VREF                              0.044   3        uA      schematic, extracted DAC
+Bias start-up to 2 percent                     0.149           0.189   1        us      schematic
+Bias loop gain, loop broken                    0.432   0.445   0.450   0.8              schematic
+Comparator decision, 0.5 LSB overdrive                         3.00    40       ns      schematic (ss_cold)
+Comparator offset, mean -3 sigma / +3 sigma    -4.00           3.52    +-7.03   mV      schematic, 30 samples
+Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
+Alpha, mean over the levels                    60.954  60.969  60.972           LSB     schematic, extracted DAC
+Alpha variation, 5 to 89 percent              0.0057  0.0065  0.0193  0.05     LSB     schematic, extracted DAC
+Alpha, model against transistors               0.004   0.004   0.019   0.25     LSB     model and schematic
+Comparator decision noise (.noise estimate)    0.085   0.095   0.112   0.1      LSB rms model's block run
+Sampler INL, not seen by the self-test         0.21    0.29    0.42             LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.14            0.25    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                60.5            61.5    58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.297   0.312   0.312   0.3      LSB     model
+USER-SMILE INL error, 32 hits a code           0.229   0.244   0.244            LSB     model
+============================================== ======= ======= ======= ======== ======= ==========================
+
+For each figure measured at several corners, Typ is the value at tt, and Min
+and Max span the corners and levels. The comparator noise is an estimate:
+the preamplifier's output noise from .noise, integrated over the band and
+referred to its input, since ngspice has no periodic noise analysis. The
+USER-SMILE row uses the specification's stimulus, two ramps bowed by
+27x^2(x-1) LSB, with 0.3 LSB rms added noise and alpha stepping by 0.05 LSB
+at mid-scale, the worse of a step and a linear shape. It misses 0.3 LSB at
+tt and ff_hot (doc/attempts/usersmile_inl.md).
+
+The following table gives the figures of the logic. They come from the
+stock flow on sky130hd with a 5 percent derate, and from Icarus for the
+benches.
+
+=========================================== ========= ======= =====================
+Figure                                      Value     Limit   Source
+=========================================== ========= ======= =====================
+Logic testbench, failed checks              0         0       RTL in Icarus
+Reset test, unknown outputs                 0         0       RTL in Icarus
+Routing and DRC violations                  0         0       routed logic
+Setup slack, slow (ss, 100 C, 1.60 V)       2.23 ns   0       routed logic, OpenRCX
+Hold slack, slow                            0.40 ns   0       routed logic, OpenRCX
+Setup slack, fast (ff, -40 C, 1.95 V)       3.87 ns   0       routed logic, OpenRCX
+Hold slack, fast                            0.17 ns   0       routed logic, OpenRCX
+Leakage, typical library                    1.91 nW           routed logic
+Power at 8 MHz, typical library             84.6 uW           flow's power report
+=========================================== ========= ======= =====================
+
+The logic power is OpenROAD's estimate at the flow's default switching
+activity, not a simulation of the conversion sequence.
+
+Three rows of the project's own are missed. Every device should stay within
+1.98 V across any two of its gate, source and drain. The worst device is in
+the MSB plate driver: 2.19 V at tt, 1.983 V at ss_cold and 2.36 V at ff_hot
+while converting, and 2.22, 1.976 and 2.47 V during a power-down entry at
+full scale. At ff_hot VDDA itself is 1.98 V, so any node that overshoots a rail
+passes the limit (doc/attempts/device_stress.md).
+
+5. Figure of merit
+==================
+
+The Walden figure of merit is P / (2^ENOB fs). With the analog current of
+23.6 uA at 1.8 V (42.5 uW), the logic's 84.6 uW, fs = 500 kS/s and the
+model's lowest SNDR of 60.5 dB over ten mismatch samples (ENOB 9.76), it is
+127 uW / (867 x 500 kS/s) = 293 fJ a conversion step. The logic's estimate
+is two thirds of the total.
+
+6. Curves
+=========
+
+Figure 1 gives the largest code error of the channel bench at each level and
+corner.
+
+.. image:: conversion_error.png
+
+Figure 2 gives vcm and the codes after PD is released at 0.25 us, at tt and
+50 percent.
+
+.. image:: wakeup.png
+
+Figure 3 gives the INL that USER-SMILE recovers from four and from 32 hits a
+code against the dense-ramp histogram of the same model converter, at tt
+with the kit's unit mismatch at seed 1. The step of alpha at mid-scale is
+the tilt between the two halves.
+
+.. image:: usersmile_inl.png
+
+Figure 4 gives the drawn DAC array: 31 x 35 units of 1.5 x 1.5 um in a ring
+of dummies, 14106 um^2.
+
+.. image:: cdac_array.png
+
+Figures 1 to 3 are drawn by doc/plots.py from the run of section 4 (`make
+datasheet-plots RUN=...`); figure 4 by layout/render.py.

@@ -1,0 +1,31 @@
+# Attempts on the USER-SMILE row
+
+The row usersmile_inl holds the largest difference between the estimator's
+INL and the dense-ramp histogram INL of the same model converter within
+0.3 LSB, with 0.3 LSB rms added noise and alpha varying by 0.05 LSB peak to
+peak, on the specification's stimulus of two ramps bowed by 27x^2(x-1) LSB at
+four hits a code. The shift bench prints it at every corner from the model
+converter that its own block runs set up (capacitances of the extracted
+array, the kit's unit mismatch at the run's seed, comparator offset and
+noise, sampler and driver errors), and prints the same figure at 32 hits a
+code beside it.
+
+The following table gives the attempts, each with the run that made its
+figures.
+
+| Attempt | Change | 4 hits a code | 32 hits a code | Run |
+|---|---|---|---|---|
+| 1 | Estimator and model as first built; comparator decision noise 0.24 LSB rms (preamplifier .noise integrated over the band) | 0.345 LSB at tt | 0.227 LSB at tt | `signoff sim signoff/ntcsar.toml shift --corner tt`, commit fa76b14 |
+| 2 | Preamplifier band-limited by 25 fF across its outputs, decision noise 0.085 to 0.112 LSB rms, within the architecture's budget of 0.1 | 0.312, 0.297 and 0.311 LSB at tt, ss_cold and ff_hot | 0.244, 0.240 and 0.229 LSB | clean-clone CI run of commit c3dc5bb |
+| 3 | Comparator without noise in the model (decision noise 0), which bounds what any comparator change can give; tt parameters of attempt 2, seeds 1 to 8 | 0.164 to 0.320 LSB, 3 of 8 seeds above 0.3 | | model_params.measure and usersmile_worst on the tt shift run folder of attempt 2 |
+
+The row is out of reach at four hits a code, as the plan's review found
+(design-review finding D6). With the alpha step of 0.05 LSB, the estimator's
+error at 32 hits a code is still 0.23 to 0.24 LSB, because a single alpha
+cannot follow the step and the difference accumulates over the chain of
+shifts that links the segments. At four hits a code the 0.3 LSB rms added
+noise adds about 0.11 LSB rms at the worst code, and the sum lies near 0.3
+LSB, so a fixed seed passes or fails by chance. The model's record over 500
+seeds (doc/usersmile-distribution.md, make usersmile-distribution) puts the
+median of the worse alpha shape at 0.30 LSB. The row stays listed in
+signoff/pending with its best figure, 0.312 LSB at tt.
