@@ -1,13 +1,13 @@
 * ============================================================================
 * cdac_drivers.spice  input switches and rail drivers of the DAC plates
 * ============================================================================
-* Each plate tracks vin through a boosted NMOS while track is high, and is
-* driven to VREF or VSS by dac[i] only while drv_en is high and pd is low.
-* With both low the plate floats. Every PMOS is 0.25 um long: at ff_hot a
-* 0.15 um PMOS leaks 0.2 uA/um with VREF across it, 6000 times a 0.25 um one. The shift plate is never tracked: it sits at
-* VREF, and at VSS while shift_dn or pd is high. pd also holds every plate at
-* VSS through a weak keeper, so a reset in mid-conversion lets the plates
-* fall over about 1 us instead of 3 ns.
+* Each plate tracks vin through a boosted NMOS and a PMOS beside it while
+* track is high, and is driven to VREF or VSS by dac[i] only while drv_en is
+* high and pd is low. With both low the plate floats. Every PMOS is 0.25 um
+* long: at ff_hot a 0.15 um PMOS leaks 0.2 uA/um with VREF across it, 6000
+* times a 0.25 um one. The shift plate is never tracked: it sits at VREF, and
+* at VSS while shift_dn or pd is high. pd also holds every plate at VSS
+* through a weak keeper.
 
 * ---------------------------------------------------------------- bit slice
 * wn, wp: rail drivers for a settling time constant under 3 ns on the slice's plate
@@ -20,6 +20,7 @@ xmnan  pg   dac    pn   VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 xmnbn  pn   en     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9   $ nand2 stack
 xmoap  no   dac    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ nor2 stack
 xmobp  ng   enb    no   VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ nor2 stack
+xcno   no   VDDA   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1                                      $ holds the stack node near VDDA when enb rises
 xmoan  ng   dac    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ nor2, minimum
 xmobn  ng   enb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ nor2, minimum
 xmdp   bot  pg     VREF VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}  $ to VREF
@@ -53,8 +54,8 @@ xrt3   gt2   gtb    VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * ---------------------------------------------------------------- bit slices
 * MSB 2.8 pF: 2 um NMOS and 8 um PMOS give 350 and 450 Ohm at ss, -40 C
-xs9    VDDA VSS VREF vin gboost gtb en enb dac9 pd bot9 cdac_slice wn=2    wp=8 wt=1
-xs8    VDDA VSS VREF vin gboost gtb en enb dac8 pd bot8 cdac_slice wn=1    wp=4 wt=0.5
+xs9    VDDA VSS VREF vin gboost gtb en enb dac9 pd bot9 cdac_slice wn=2    wp=8 wt=2
+xs8    VDDA VSS VREF vin gboost gtb en enb dac8 pd bot8 cdac_slice wn=1    wp=4 wt=1
 xs7    VDDA VSS VREF vin gboost gtb en enb dac7 pd bot7 cdac_slice wn=0.5  wp=2
 xs6    VDDA VSS VREF vin gboost gtb en enb dac6 pd bot6 cdac_slice wn=0.42 wp=1   
 xs5    VDDA VSS VREF vin gboost gtb en enb dac5 pd bot5 cdac_slice wn=0.42 wp=1   
