@@ -10,6 +10,7 @@ control signals fed from PWL sources through transistor buffers.
 """
 
 import os
+import pathlib
 import re
 import subprocess
 
@@ -211,3 +212,28 @@ def simulate(path):
         raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log').name}")
     return result.stdout
 
+
+
+# ---------------------------------------------------------------- command benches
+def signoff_environment():
+    """Corner, seed, header, netlist and folder of a command bench's run."""
+    try:
+        environment = {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"environment incomplete ({error})") from error
+    return environment, folder
+
+
+def array_weights(environment, folder):
+    """Group weights of the array netlist at this corner, from its AC run."""
+    path = folder / "weights.sp"
+    path.write_text(weight_deck(environment["header"], environment["netlist"]))
+    return parse_weights(simulate(path))

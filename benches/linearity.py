@@ -19,7 +19,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
 import model_params  # noqa: E402
-from frontend import BenchError, parse_weights, simulate, weight_deck  # noqa: E402
+from frontend import BenchError, array_weights, signoff_environment  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import dnl, inl, sndr  # noqa: E402
@@ -27,22 +27,12 @@ from model import dnl, inl, sndr  # noqa: E402
 
 def main():
     try:
-        environment = {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        print(f"linearity: environment incomplete ({error})", file=sys.stderr)
+        environment, folder = signoff_environment()
+    except BenchError as error:
+        print(f"linearity: {error}", file=sys.stderr)
         return 2
     try:
-        path = folder / "weights.sp"
-        path.write_text(weight_deck(environment["header"], environment["netlist"]))
-        weights = parse_weights(simulate(path))
+        weights = array_weights(environment, folder)
         params = model_params.measure(environment, folder, weights)
         for line in model_params.report(params):
             print(line)

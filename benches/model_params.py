@@ -316,6 +316,20 @@ def run(folder, name, text):
     return simulate(path)
 
 
+def alpha_terms(environment, folder, weights):
+    """Alpha from the array's capacitances, and the top-switch leakage term.
+
+    The leakage run moves top by the shift's full step, alpha LSB of VREF over
+    1024, with no attenuation by the top plate's other load, which bounds the
+    excursion.
+    """
+    alpha = model_alpha(weights)
+    excursion = -alpha * environment["vref"] / 1024
+    found = figures(run(folder, "model_leak", leak_deck(environment["header"], environment["netlist"], excursion)),
+                    ["leak_still", "leak_moved"])
+    return alpha, leak_alpha(found, weights, environment["vref"])
+
+
 def measure(environment, folder, weights):
     """Every block run of the model at this corner and seed, as LSB figures.
 
@@ -337,14 +351,12 @@ def measure(environment, folder, weights):
     top_f = sum(weights.values()) + 30e-15
     sample_v = math.sqrt(ktc_v(top_f, kelvin) ** 2 + ktc_v(noise["hold_f"], kelvin) ** 2)
 
-    alpha = model_alpha(weights)
-    leak = figures(run(folder, "model_leak", leak_deck(header, netlist, -alpha * slope)),
-                   ["leak_still", "leak_moved"])
+    alpha, leak = alpha_terms(environment, folder, weights)
 
     return {
         "weights": weights,
-        "alpha": alpha + leak_alpha(leak, weights, vref),
-        "alpha_leak": leak_alpha(leak, weights, vref),
+        "alpha": alpha + leak,
+        "alpha_leak": leak,
         "offset_lsb": offset * 1e-3 / slope,
         "decision_noise_lsb": input_noise_v(noise) / slope,
         "sample_noise_lsb": sample_v / slope,

@@ -43,7 +43,7 @@ import numpy  # noqa: E402
 from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
                       WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
                       conversion, ideal_input, parse_reads, parse_weights, sar_trials, simulate,
-                      step_weight, weight_deck)
+                      step_weight, weight_deck, array_weights, signoff_environment)
 import model_params
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -163,22 +163,12 @@ def main(argv):
     parser.add_argument("--reltol", type=float, default=1e-5)
     args = parser.parse_args(argv)
     try:
-        environment = {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        print(f"shift: environment incomplete ({error})", file=sys.stderr)
+        environment, folder = signoff_environment()
+    except BenchError as error:
+        print(f"shift: {error}", file=sys.stderr)
         return 2
     try:
-        path = folder / "weights.sp"
-        path.write_text(weight_deck(environment["header"], environment["netlist"]))
-        weights = parse_weights(simulate(path))
+        weights = array_weights(environment, folder)
 
         # transistors
         alphas = []
@@ -211,7 +201,6 @@ def main(argv):
         return 1
     print(f"alpha_mean_lsb = {mean:.4f}")
     print(f"alpha_pp_lsb = {alpha_spread(alphas):.4f}")
-    print(f"model_alpha_lsb = {params['alpha']:.4f}")
     print(f"model_diff_lsb = {difference:.4f}")
     print(f"usersmile_error_lsb = {error:.4f}")
     print(f"usersmile_error_32_lsb = {error32:.4f}")

@@ -22,7 +22,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
 import model_params  # noqa: E402
-from frontend import BenchError, parse_weights, simulate, weight_deck  # noqa: E402
+from frontend import BenchError, array_weights, signoff_environment  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import trim, usersmile_run  # noqa: E402
@@ -31,22 +31,12 @@ from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
 
 def main():
     try:
-        environment = {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        print(f"trim: environment incomplete ({error})", file=sys.stderr)
+        environment, folder = signoff_environment()
+    except BenchError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     try:
-        path = folder / "weights.sp"
-        path.write_text(weight_deck(environment["header"], environment["netlist"]))
-        weights = parse_weights(simulate(path))
+        weights = array_weights(environment, folder)
         params = model_params.measure(environment, folder, weights)
         converter = model_params.converter(params, environment["seed"])
         noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])

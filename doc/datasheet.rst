@@ -1,6 +1,6 @@
-=====================================================================
+===========================================================================
 ntcsar: 10-bit ratiometric SAR thermistor channel with USER-SMILE self-test
-=====================================================================
+===========================================================================
 
 1. Description
 ==============
@@ -115,7 +115,7 @@ error, so the sampler INL is given on its own line in section 4.
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run of commit c3dc5bb
+The figures below come from the clean-clone CI run of commit 8e6a62c
 (`bash .ci/run`, `signoff run` on both configurations) at the corners tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and
 ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF equal to
@@ -139,15 +139,15 @@ Bias loop gain, loop broken                    0.432   0.445   0.450   0.8      
 Comparator decision, 0.5 LSB overdrive                         3.00    40       ns      schematic (ss_cold)
 Comparator offset, mean -3 sigma / +3 sigma    -4.00           3.52    +-7.03   mV      schematic, 30 samples
 Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
-Alpha, mean over the levels                    60.954  60.969  60.972           LSB     schematic, extracted DAC
-Alpha variation, 5 to 89 percent              0.0057  0.0065  0.0193  0.05     LSB     schematic, extracted DAC
-Alpha, model against transistors               0.004   0.004   0.019   0.25     LSB     model and schematic
+Alpha, mean over the levels                    60.958  60.968  60.971           LSB     schematic, extracted DAC
+Alpha variation, 5 to 89 percent               0.0055  0.0078  0.0180  0.05     LSB     schematic, extracted DAC
+Alpha, model against transistors               0.005   0.005   0.011   0.25     LSB     model and schematic
 Comparator decision noise (.noise estimate)    0.085   0.095   0.112   0.1      LSB rms model's block run
-Sampler INL, not seen by the self-test         0.21    0.29    0.42             LSB     model's block run
-DNL, 10 mismatch samples at tt                 0.14            0.25    0.5      LSB     model
-SNDR, 10 mismatch samples at tt                60.5            61.5    58 min   dB      model
-USER-SMILE INL error, 4 hits a code            0.297   0.312   0.312   0.3      LSB     model
-USER-SMILE INL error, 32 hits a code           0.229   0.244   0.244            LSB     model
+Sampler INL, not seen by the self-test         0.23    0.32    0.52             LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.14            0.27    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                60.1            61.3    58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.325   0.331   0.331   0.3      LSB     model
+USER-SMILE INL error, 32 hits a code           0.224   0.248   0.248   0.3      LSB     model
 ============================================== ======= ======= ======= ======== ======= ==========================
 
 For each figure measured at several corners, Typ is the value at tt, and Min
@@ -157,7 +157,10 @@ referred to its input, since ngspice has no periodic noise analysis. The
 USER-SMILE row uses the specification's stimulus, two ramps bowed by
 27x^2(x-1) LSB, with 0.3 LSB rms added noise and alpha stepping by 0.05 LSB
 at mid-scale, the worse of a step and a linear shape. It misses 0.3 LSB at
-tt and ff_hot (doc/attempts/usersmile_inl.md).
+every corner (doc/attempts/usersmile_inl.md). A bit-weight trim searched from
+one four-hit record, in steps of 1/16 LSB, takes the converter's INL at tt
+from 0.16 to 0.32 LSB, because the estimate's own error is larger than the
+capacitor errors at the kit's matching.
 
 The following table gives the figures of the logic. They come from the
 stock flow on sky130hd with a 5 percent derate, and from Icarus for the
@@ -180,20 +183,22 @@ Power at 8 MHz, typical library             84.6 uW           flow's power repor
 The logic power is OpenROAD's estimate at the flow's default switching
 activity, not a simulation of the conversion sequence.
 
-Three rows of the project's own are missed. Every device should stay within
-1.98 V across any two of its gate, source and drain. The worst device is in
-the MSB plate driver: 2.19 V at tt, 1.983 V at ss_cold and 2.36 V at ff_hot
-while converting, and 2.22, 1.976 and 2.47 V during a power-down entry at
-full scale. At ff_hot VDDA itself is 1.98 V, so any node that overshoots a rail
-passes the limit (doc/attempts/device_stress.md).
+Three rows of the project's own are missed at tt and ff_hot and met at
+ss_cold. Every device should stay within 1.98 V across any two of its gate,
+source and drain. The worst device is in
+the plate drivers or the hold switch: 2.13 V at tt, 1.97 V at ss_cold and
+2.33 V at ff_hot while converting, and 2.15, 1.92 and 2.38 V during a
+power-down entry at full scale, with the same figures for a reset entry. At
+ff_hot VDDA itself is 1.98 V, so any node that overshoots a rail passes the
+limit (doc/attempts/device_stress.md).
 
 5. Figure of merit
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
 23.6 uA at 1.8 V (42.5 uW), the logic's 84.6 uW, fs = 500 kS/s and the
-model's lowest SNDR of 60.5 dB over ten mismatch samples (ENOB 9.76), it is
-127 uW / (867 x 500 kS/s) = 293 fJ a conversion step. The logic's estimate
+model's lowest SNDR of 60.1 dB over ten mismatch samples (ENOB 9.69), it is
+127 uW / (824 x 500 kS/s) = 309 fJ a conversion step. The logic's estimate
 is two thirds of the total.
 
 6. Curves

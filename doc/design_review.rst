@@ -1,6 +1,6 @@
-=====================================
+=======================================
 ntcsar design review: findings and runs
-=====================================
+=======================================
 
 1. Plan review
 ==============
@@ -73,9 +73,10 @@ The following table lists the findings of the first review.
      - 32 hits a code for the binding row, four in the estimator's own tests.
      - The second review (R2-5 below) changes the row back to four hits.
        Row usersmile_inl (shift bench, model converter from its own block
-       runs): 0.312, 0.297 and 0.311 LSB at tt, ss_cold and ff_hot at four
-       hits, 0.244, 0.240 and 0.229 LSB at 32 hits (clean-clone CI run of commit c3dc5bb). Missed and
-       listed, with three attempts in doc/attempts/usersmile_inl.md. make
+       runs): 0.331, 0.325 and 0.326 LSB at tt, ss_cold and ff_hot at four
+       hits, and row usersmile_32 at 32 hits: 0.248, 0.237 and 0.224 LSB
+       (clean-clone CI run of commit 8e6a62c). Missed and listed, with three
+       attempts in doc/attempts/usersmile_inl.md. make
        usersmile-distribution records 500 seeds a shape
        (doc/usersmile-distribution.md).
    * - D7
@@ -100,26 +101,34 @@ The following table lists the findings of the first review.
        bench checks its order from every cycle (row logic_bench), and the
        powerdown bench runs it on transistors with RST_N in cycle 7 (entry =
        1): row reset_entry_top_min met at every corner (top plate at or
-       above 0 V), row reset_entry_stress missed by the same devices as
-       device_stress (clean-clone CI run of commit c3dc5bb).
+       above 0 V), row reset_entry_stress met at ss_cold and missed at tt
+       and ff_hot by the same devices as device_stress (clean-clone CI run
+       of commit 8e6a62c).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate
      - gboost rises over 10 ns or more; cascoded pull-downs.
      - Row device_stress on the channel bench (every device, every corner).
-       With the comparator of section 3 the worst device is the MSB plate's
-       pull-down, kicked above VREF at the start of tracking
-       (doc/failures/driver-track-kick.md); the bootstrap reached 1.99 V at
-       tt. Listed in signoff/pending.
+       With the comparator of section 3 the worst device was the MSB plate's
+       pull-down, kicked above VREF at the start of tracking; a PMOS beside
+       each input switch and a capacitor on the drivers' stack node followed
+       (doc/failures/driver-track-kick.md). The row is then met at ss_cold
+       (1.97 V) and missed at tt (2.13 V) and ff_hot (2.33 V), clean-clone
+       CI run of commit 8e6a62c. Listed in signoff/pending with five
+       attempts (doc/attempts/device_stress.md).
    * - D10
      - The fault meant to move a model figure moved none.
      - Moderate
      - Plant the shift capacitor as 64 units, aimed at usersmile_inl.
      - Fault shift_64_units (tests/faults/shift_64_units.patch) wires three
        dummy-ring units to the shift plate's track, so the extraction holds
-       64 shift units, and is aimed at usersmile_inl. The estimator's own
-       test with 64 units reads 0.64 to 0.91 LSB (tests/test_model_selftest.py).
-       Result of the faults check in the README.
+       64 shift units. usersmile_inl misses without it, so the faults check
+       cannot use that row, and at 32 hits the model's error moves only
+       from 0.25 to 0.28 LSB at tt. The fault is aimed at row model_alpha
+       (60.5 to 61.5 LSB), the model's alpha from the extracted array. At
+       four hits the estimator's error rises from 0.31 to 0.59 LSB (model at
+       tt, seed 1), and its own test with 64 units reads 0.64 to 0.91 LSB
+       (tests/test_model_selftest.py).
    * - D11
      - CI time was undercounted.
      - Moderate
@@ -131,9 +140,9 @@ The following table lists the findings of the first review.
      - The estimator's tests plant driver nonlinearity and report a sampler
        bow apart.
      - tests/test_model_selftest.py plants both. The shift bench prints the
-       model's sampler INL, which the self-test cannot see: 0.29, 0.42 and
-       0.21 LSB at tt, ss_cold and ff_hot (clean-clone CI run of commit c3dc5bb); the datasheet gives it as
-       its own line.
+       model's sampler INL, which the self-test cannot see: 0.32, 0.52 and
+       0.23 LSB at tt, ss_cold and ff_hot (clean-clone CI run of commit
+       8e6a62c); the datasheet gives it as its own line.
    * - D13
      - error_lsb written with the wrong unit.
      - Moderate
@@ -184,9 +193,10 @@ case, what was done and the run that covers it.
      - The model's alpha is the shift group's capacitance over the mean bit
        unit from an AC run of the array netlist, plus a top-switch leakage
        term from its own DC run (benches/model_params.py); it never reads
-       the level runs. Row alpha_agreement: 0.004, 0.006 and 0.019 LSB at
-       tt, ss_cold and ff_hot (clean-clone CI run of commit c3dc5bb). tests/test_shift.py shows that a
-       transistor alpha 2 LSB off fails the row.
+       the level runs. Row alpha_agreement: 0.005, 0.007 and 0.011 LSB at
+       tt, ss_cold and ff_hot (clean-clone CI run of commit 8e6a62c).
+       tests/test_shift.py shows that a transistor alpha 2 LSB off fails
+       the row.
    * - R2-4
      - Power-down never completes if the clock stops with PD.
      - Moderate
@@ -256,11 +266,13 @@ block on the schematic.
      - The comparator's own devices stay within 1.98 V at tt and ss_cold
        (1.89 and 1.78 V) and reach 2.07 V at ff_hot; decision 3.27 ns at
        ss_cold, offset -5.30 to 4.89 mV (30 samples) and -4.52 to 4.31 mV
-       (300 samples, doc/offset300.md). Rows device_stress and
-       powerdown_stress stay missed, now from the MSB plate driver
-       (doc/failures/driver-track-kick.md) and, at ff_hot, from any node
-       that overshoots a 1.98 V rail (signoff/pending,
-       doc/attempts/device_stress.md).
+       (300 samples, doc/offset300.md). With the preamplifier's band limit
+       added later, the decision takes 3.00 ns at ss_cold and the offset
+       is -4.00 to 3.52 mV (clean-clone CI run of commit 8e6a62c). Rows
+       device_stress and powerdown_stress are met at ss_cold and missed at
+       tt, by the plate drivers and the hold switch's boosted gate, and at
+       ff_hot, where any node that overshoots a 1.98 V rail passes the limit
+       (signoff/pending, doc/attempts/device_stress.md).
    * - R4
      - The bias loop's stability was only a comment.
      - Moderate

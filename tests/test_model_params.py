@@ -148,3 +148,30 @@ def test_kit_unit_sigma_needs_the_kit(tmp_path):
     (tmp_path / "models_global.spice").write_text("* nothing\n")
     with pytest.raises(frontend.BenchError):
         model_params.kit_unit_sigma(header)
+
+
+# ---------------------------------------------------------------- environment
+def test_signoff_environment_reads_the_run(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_VDD": "1.62", "SIGNOFF_VREF": "1.62", "SIGNOFF_TEMP": "-40",
+                        "SIGNOFF_SEED": "", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    environment, folder = frontend.signoff_environment()
+    assert environment["vdd"] == 1.62 and environment["temp"] == -40.0 and environment["seed"] == 1
+    assert folder == tmp_path
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert frontend.signoff_environment()[0]["seed"] == 7
+
+
+def test_signoff_environment_missing_or_garbled_fails(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.8", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(frontend.BenchError):
+        frontend.signoff_environment()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
+    with pytest.raises(frontend.BenchError):
+        frontend.signoff_environment()

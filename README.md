@@ -93,67 +93,94 @@ proportion to its units. The dummies have both plates on top.
 
 ![DAC array layout](doc/cdac_array.png)
 
+The Python model (model/) is a SAR converter in LSB units with the USER-SMILE
+estimator beside it. The shift, linearity and trim command benches build it
+from their own block runs at the corner (benches/model_params.py): the group
+capacitances of the extracted array from an AC run, the kit's MIM matching
+figure read from the PDK, the comparator's offset from a ramp run and its
+noise from .noise (an estimate), the sampler's transfer and the drivers'
+settling from a transient of the front end, and the top switch's leakage. The
+model's alpha is the shift group's capacitance over the mean bit unit, never
+a reading of the shift bench. The estimator fits 16 + 8 + 8 segment values
+and alpha by least squares with the INL pinned at both ends, and drops pairs
+with a clipped code. The logic goes through the kit's stock OpenROAD flow on
+sky130hd by flow/flow.py, timed at the slow and fast corners with a 5 percent
+derate.
+
 ## 2. Results
 
 The figures below come from one clean-clone run of `bash .ci/run` on commit
-f5a4e94 (`signoff run` on both configurations), on 2026-12-21. Every block
+8e6a62c (`signoff run` on both configurations), on 2026-12-21. Every block
 but the DAC array is simulated from its schematic, with junction areas and
 estimated wire loads; the DAC array is simulated from its extraction
-(capacitance only) in every channel and shift run. The worst value over the
-corners and levels that the row covers is given, and the column "Source"
-says where it comes from.
+(capacitance only) in every channel and shift run. Model figures come from
+the Python model (model/), whose parameters the same command bench takes
+from its own block runs at the corner (benches/model_params.py). The worst
+value over the corners and levels that the row covers is given, and the
+column "Source" says where it comes from. The datasheet, doc/datasheet.rst,
+gives minimum, typical and maximum and the main curves.
 
 The following table gives the locked rows of the specification.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | convert_typical, conversion error | 1.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC | met |
-| convert_corners, conversion error | 2.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC | met |
+| convert_corners, conversion error | 2.5 LSB | 0.50 LSB | 50 %, every corner | schematic, extracted DAC | met |
 | wakeup, release to a settled code, 5, 50 and 89 % | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
 | active_current, VDDA and VREF | 120 uA | 23.6 uA | tt, 50 % | schematic, extracted DAC | met |
 | powerdown_current, VDDA and VREF | 3 uA | 0.044 uA | ff_hot | schematic, extracted DAC | met |
 | bias_startup, to 2 % of final current | 1 us | 0.19 us | ss_cold | schematic | met |
-| comparator_decision, 0.5 LSB overdrive | 40 ns | 3.28 ns | ss_cold | schematic | met |
-| offset, mean and 3 sigma, 30 samples | 7.03 mV | -5.30 to 4.89 mV | tt | schematic | met |
-| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0083 LSB | ff_hot | schematic, extracted DAC | met |
+| comparator_decision, 0.5 LSB overdrive | 40 ns | 3.00 ns | ss_cold | schematic | met |
+| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.00 to 3.52 mV | tt | schematic | met |
+| alpha_variation, 5 to 89 % | 0.05 LSB | 0.018 LSB | ff_hot | schematic, extracted DAC | met |
+| alpha_agreement, model against transistors | 0.25 LSB | 0.011 LSB | ff_hot | model, schematic, extracted DAC | met |
+| usersmile_inl, four hits a code | 0.3 LSB | 0.331 LSB | tt (0.325 ss_cold, 0.326 ff_hot) | model | missed, listed with three attempts (doc/attempts/usersmile_inl.md) |
+| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.27 LSB | tt | model | met |
+| sndr (stretch), 10 samples | 58 dB | 60.1 dB | tt | model | met |
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
-| alpha_agreement, usersmile_inl | 0.25, 0.3 LSB | | | | model not built |
-| dnl_mismatch, sndr (stretch) | 0.5 LSB, 58 dB | | | | model not built |
 | logic_bench, failed checks of the logic testbench | 0 | 0 | no corner | RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
 | flow_violations, routing and DRC after the stock flow | 0 | 0 | sky130hd | routed logic | met |
-| flow_setup_slow, flow_setup_fast, 5 % derate | 0 ns | 2.229 ns | slow Liberty | routed logic, OpenRCX | met (3.913 ns fast) |
-| flow_hold_slow, flow_hold_fast, 5 % derate | 0 ns | 0.219 ns | fast Liberty | routed logic, OpenRCX | met (0.828 ns slow) |
-| logic_leakage (stretch) | | 1.87 nW | typical Liberty | routed logic | reported |
+| flow_setup_slow, flow_setup_fast, 5 % derate | 0 ns | 2.226 ns | slow Liberty | routed logic, OpenRCX | met (3.870 ns fast) |
+| flow_hold_slow, flow_hold_fast, 5 % derate | 0 ns | 0.166 ns | fast Liberty | routed logic, OpenRCX | met (0.395 ns slow) |
+| logic_leakage (stretch) | | 1.91 nW | typical Liberty | routed logic | reported |
 
 The following table gives the project's own rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| device_stress, any two of gate, source, drain | 1.98 V | 2.55 V | ff_hot, 89 % | schematic, extracted DAC | missed, MSB plate driver (2.44 V at tt, 2.21 V at ss_cold) |
-| powerdown_stress | 1.98 V | 2.59 V | ff_hot, full scale | schematic, extracted DAC | missed, same cause (2.43 V at tt, 2.21 V at ss_cold) |
-| powerdown_top_min, top plate during the entry | -0.1 V | 0.0 V | every corner | schematic, extracted DAC | met |
+| device_stress, any two of gate, source, drain | 1.98 V | 2.33 V | ff_hot | schematic, extracted DAC | missed at tt (2.13 V) and ff_hot, met at ss_cold (1.97 V) |
+| powerdown_stress | 1.98 V | 2.38 V | ff_hot, full scale | schematic, extracted DAC | missed at tt (2.15 V) and ff_hot, met at ss_cold (1.92 V) |
+| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.33 V | ff_hot | schematic, extracted DAC | missed at tt (2.13 V) and ff_hot, met at ss_cold (1.90 V) |
+| powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC | met |
 | first_code, first code's error beyond the later codes' | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
 | wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
 | wake_far_first | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
+| model_alpha, the model's alpha from the array | 60.5 to 61.5 LSB | 60.96 to 60.98 LSB | every corner | model, extracted DAC | met |
+| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.248 LSB | tt | model | met |
+| trim_inl (stretch), INL after the searched trim | | 0.32 LSB | tt | model | reported (0.16 LSB before the trim) |
 | bias_loop_gain, loop broken at nbias | 0.8 | 0.450 | ff_hot | schematic | met |
 | topsw_leakage | 0.5 nA | 0.090 nA | ff_hot | schematic | met |
 | break_before_make, drv_en and track overlap | 0 ns | 0 ns | every corner | schematic | met |
 | array_weights (signoff/cdac.toml), group C to top against its count | 0.25 unit | 0.101 unit | ff_hot | extracted DAC | met |
 
 Every shifted code sits 61 codes above the plain code before it, at every
-level and corner of the channel runs (for example 747 and 808 at 73 %, tt),
-except at 50 % at tt, where x = 512 lies on a code edge and the pair reads 512
-and 572. The first code after wake-up is never worse than the later ones. The
-shift bench reads alpha on the extracted array as 60.96 to 60.97 LSB, with
-0.0032 to 0.0083 LSB peak to peak, against 61.00 +- 0.05 LSB on the schematic
-array (make alpha-known, doc/alpha-known-answer.md). The drawn array's own
-bench gives array_alpha of -0.024 to -0.038 LSB. At the four crossings of
-benches/crossings.toml (ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and
-the passives against the transistors) every row that the blocks' shortest
-benches print is met except device_stress (make crossings, doc/crossings.md).
-The missed stress rows are described in doc/attempts/device_stress.md, and
-every open item is in signoff/pending.
+level and corner of the channel runs, except at 50 % at tt, where x = 512
+lies on a code edge and the pair reads 512 and 572. The shift bench reads
+alpha on the extracted array as 60.94 to 60.98 LSB, against 61.00 +- 0.05
+LSB on the schematic array (make alpha-known, doc/alpha-known-answer.md),
+and the model gives 60.96 to 60.98 LSB from the array's capacitances alone.
+
+The self-test row is missed at four hits a code at every corner: the
+estimator's error sits at the 0.3 LSB limit, as the model's 500-seed record
+predicts (median 0.305 LSB in the worse alpha shape, doc/usersmile-distribution.md),
+and at 32 hits a code it is 0.22 to 0.25 LSB. The trim searched from one
+four-hit record doubles the INL of a converter whose own INL is 0.16 LSB,
+because the estimate's error is larger than the errors it is meant to trim.
+The stress rows are met at ss_cold only; at ff_hot VDDA is the limit itself
+(doc/attempts/device_stress.md). Every open item is in signoff/pending, and
+the 64-unit shift fault is caught by model_alpha rather than usersmile_inl,
+which misses without it.
 
 ## 3. Sign-off
 
@@ -181,33 +208,46 @@ make test           # the test command: unit tests, logic testbench, signoff run
 `make demo` converts at the typical corner at the five levels and prints the
 plain and shifted codes, and `make tables` rebuilds the sizing tables. `make flow`
 runs the kit's stock OpenROAD flow on the logic into build/flow and prints the
-figures of the flow bench (flow/flow.py). Three
-targets make runs that are too long for CI and record their results, failures
-too:
+figures of the flow bench (flow/flow.py). `make datasheet-plots RUN=...` draws
+the datasheet's curves from the folder of a whole `signoff run` (it needs
+matplotlib, which CI does not install). Five targets make runs that are too
+long for CI and record their results, failures too:
 
 | Target | Runs | Record |
 |---|---|---|
 | alpha-known | shift bench on the schematic array with 61 and 62 shift units at three corners, and at reltol 1e-6 | doc/alpha-known-answer.md |
 | offset300 | offset bench, 300 mismatch samples at tt | doc/offset300.md |
 | crossings | each block's shortest bench at the crossings of benches/crossings.toml | doc/crossings.md |
+| usersmile-distribution | the model's self-test error over 500 seeds for each alpha shape, at 4 and 32 hits a code | doc/usersmile-distribution.md |
+| linearity-record | the model's full-record INL, DNL and SNDR over 500 mismatch samples | doc/linearity-record.md |
 
 ## 5. CPU time
 
-The clean-clone run of `bash .ci/run` named in section 2 took 5.7 minutes on
-8 cores and 39.8 CPU minutes, against the plan's budget of 80. The signoff
-run of the drawn array takes under half a minute. The following table gives
-the CPU minutes of each bench of signoff/ntcsar.toml in that run, from the
-file times of its run folders. The longest single run is the shift command at
-one corner, which runs its five levels one after another.
+The clean-clone run of `bash .ci/run` named in section 2 took 20.4 minutes
+on 8 cores. The whole signoff run of the channel's rows took 10.2 minutes of
+that, and the three faults 9.9 minutes, because the 64-unit shift fault then
+reran the shift bench at three corners. It now reruns the model's alpha bench
+(model, three seconds a corner) instead, which takes about 8 minutes off the
+run. The signoff run of the drawn array takes under half a minute. The
+following table gives the CPU minutes of each bench of signoff/ntcsar.toml in
+that run, from the creation and last change of each run's logs; flow runs on
+two threads, and its figure is wall time. The benches use 76 CPU minutes in
+all, against the plan's budget of 80. The longest single run is the shift
+command at one corner, which runs its five levels and the model's block runs
+one after another (about 5.5 minutes).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| channel | 11 | 13.9 |
-| shift | 3 | 8.1 |
-| wake_far | 6 | 6.8 |
-| powerdown | 7 | 5.8 |
-| offset | 30 | 3.9 |
-| logic_smoke | 3 | 0.5 |
-| bias, bias_loop, comparator, topsw_leak | 8 | 0.1 |
+| shift | 3 | 16.2 |
+| linearity | 10 | 14.1 |
+| powerdown | 10 | 12.5 |
+| channel | 11 | 12.5 |
+| wake_far | 6 | 9.6 |
+| offset | 30 | 5.1 |
+| flow | 1 | 4.0 |
+| trim | 1 | 1.3 |
+| logic_smoke | 3 | 0.7 |
+| bias, bias_loop, comparator, topsw_leak, logic, reset | 10 | 0.2 |
 
-A run on a machine with 2 cores was not made here; from the CPU minutes it should take about 20 minutes.
+A run on a machine with 2 cores was not made here; from the CPU minutes it
+should take about 45 minutes.

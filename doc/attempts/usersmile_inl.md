@@ -27,5 +27,10 @@ shifts that links the segments. At four hits a code the 0.3 LSB rms added
 noise adds about 0.11 LSB rms at the worst code, and the sum lies near 0.3
 LSB, so a fixed seed passes or fails by chance. The model's record over 500
 seeds (doc/usersmile-distribution.md, make usersmile-distribution) puts the
-median of the worse alpha shape at 0.30 LSB. The row stays listed in
-signoff/pending with its best figure, 0.312 LSB at tt.
+median of the worse alpha shape at 0.305 LSB. The plate drivers changed
+after attempt 2 (doc/attempts/device_stress.md, attempt 5), which moved the
+model's sampler and driver terms, and the clean-clone CI run of commit
+8e6a62c reads 0.331, 0.325 and 0.326 LSB at tt, ss_cold and ff_hot, and
+0.248, 0.237 and 0.224 LSB at 32 hits a code, where the row usersmile_32
+holds it. The row stays listed in signoff/pending with these figures; the
+best figure so far is 0.297 LSB at ss_cold (attempt 2).
