@@ -14,6 +14,12 @@ import pathlib
 import re
 import subprocess
 
+# One BLAS thread, as signoff gives each command one core. The variables must
+# be set before numpy is first imported, so the command benches import this
+# module first.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
 # ---------------------------------------------------------------- plan
 BIAS_OHM = 10000.0
 ALPHA_UNITS = 61

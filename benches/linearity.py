@@ -10,16 +10,11 @@ kit's MIM matching figure with SIGNOFF_SEED. The DNL comes from a dense ramp
 of 256 hits a code, the SNDR from a coherent sine of 8192 samples.
 """
 
-import os
 import pathlib
 import sys
 
-# one BLAS thread, as signoff gives this command one core
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
-
-import model_params  # noqa: E402
-from frontend import BenchError, array_weights, signoff_environment  # noqa: E402
+from frontend import BenchError, array_weights, signoff_environment
+import model_params
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import dnl, inl, sndr  # noqa: E402

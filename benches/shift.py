@@ -30,21 +30,15 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF, SIGNOFF_TEMP and SIGNOFF_SEED.
 
 import argparse
 import math
-import os
 import pathlib
 import sys
-
-# one BLAS thread, as signoff gives this command one core
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
-
-import numpy  # noqa: E402
 
 from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
                       WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
                       conversion, ideal_input, parse_reads, parse_weights, sar_trials, simulate,
                       step_weight, weight_deck, array_weights, signoff_environment)
 import model_params
+import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import sampler_inl, usersmile_worst  # noqa: E402

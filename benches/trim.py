@@ -13,16 +13,11 @@ judged against the dense-ramp histogram INL of the same converter.
 """
 
 import math
-import os
 import pathlib
 import sys
 
-# one BLAS thread, as signoff gives this command one core
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
-
-import model_params  # noqa: E402
-from frontend import BenchError, array_weights, signoff_environment  # noqa: E402
+from frontend import BenchError, array_weights, signoff_environment
+import model_params
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import trim, usersmile_run  # noqa: E402
