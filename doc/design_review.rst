@@ -44,8 +44,13 @@ The following table lists the findings of the first review.
        replaced after R1 (section 3). tests/test_shift.py checks the
        arithmetic, the read codes and the shift plate at each read. The
        62-unit run and the convergence check (reltol 1e-5 against 1e-6) are
-       in make alpha-known. The run with 0.5 fF added from b9 to top is not
-       run yet.
+       in make alpha-known. With 0.5 fF added from bot9 to top in a copy of
+       the schematic array (0.09 LSB of DAC error at mid-scale), the bench
+       read 60.991 to 60.994 LSB at tt and the model 60.994 LSB, where the
+       ratio of capacitances gives 61 less 0.0055 LSB; the DAC's error does
+       not enter alpha (signoff sim shift --schematic at tt, with -D array
+       naming a folder that holds a copy of spice/cdac_array.spice with the
+       capacitor added, commit 4c6fcda; alpha_agreement 0.004 LSB).
    * - D3
      - Headroom at ss, -40 C, 1.62 V computed with thresholds 0.1 V too low.
      - Serious
