@@ -227,8 +227,9 @@ The clean-clone run of `bash .ci/run` named in section 2 took 20.4 minutes
 on 8 cores. The whole signoff run of the channel's rows took 10.2 minutes of
 that, and the three faults 9.9 minutes, because the 64-unit shift fault then
 reran the shift bench at three corners. It now reruns the model's alpha bench
-(model, three seconds a corner) instead, which takes about 8 minutes off the
-run. The signoff run of the drawn array takes under half a minute. The
+(model, three seconds a corner) instead: the clean-clone run of commit
+4c6fcda took 12.2 minutes, with the faults in 6 seconds and the same
+figures. The signoff run of the drawn array takes under half a minute. The
 following table gives the CPU minutes of each bench of signoff/ntcsar.toml in
 that run, from the creation and last change of each run's logs; flow runs on
 two threads, and its figure is wall time. The benches use 76 CPU minutes in

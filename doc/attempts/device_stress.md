@@ -32,3 +32,15 @@ top plate by up to 0.4 V, and every block that touches it sees that step. A
 fix at its root would slow the first tracking's switch ramp or let the
 plates reach VIN before the top switch closes; neither is tried in this
 revision. The rows stay listed in signoff/pending with their figures.
+
+A copy of the channel run at tt and 50 percent that also saved the top
+switch's gate, hold, vcm and base (clean-clone run of commit 4c6fcda, deck
+edited by hand) places the worst device of attempt 5 in the first 6 ns of the
+run. The operating point is taken with the logic's outputs low, because they
+are unknown until its first falling clock edge: vcm is up at 0.93 V and the
+hold switch open with hold at 0.015 V. When top_samp and pd_a then rise, the
+switch's gate boosts to 2.32 V at 5.2 ns while hold is still at 0.20 V, which
+is the 2.13 V of the row. That start is not a state the channel reaches in
+operation, but a supply that comes up with RST_N low and the flops at random
+could reach one like it. A bench that ramps the supply with RST_N low would
+tell the two apart; it is not built.
