@@ -21,6 +21,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
 # ---------------------------------------------------------------- plan
+LEVELS_OHM = [526.3, 3699.0, 10000.0, 27040.0, 80910.0]
 BIAS_OHM = 10000.0
 ALPHA_UNITS = 61
 PERIOD = 125e-9
@@ -90,8 +91,8 @@ class Timeline:
         return " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
 
 
-def conversion(timeline, start, x, shifted, preload):
-    """One conversion from cycle 0 at start; returns (end of the b0 trial, result)."""
+def tracking(timeline, start, preload):
+    """Cycles 0 to 5 from start: pre-load, tracking, sampling; drivers back on at cycle 6."""
     half = PERIOD / 2
     timeline.set_code(start, preload)
     timeline.set(start, "shift_dn", 0)
@@ -100,13 +101,17 @@ def conversion(timeline, start, x, shifted, preload):
     timeline.set(start + PERIOD, "track", 1)
     timeline.set(start + 5 * PERIOD, "top_samp", 0)
     timeline.set(start + 5 * PERIOD + half, "track", 0)
-    trials, result = sar_trials(x + (ALPHA_UNITS if shifted else 0))
     timeline.set(start + 6 * PERIOD, "drv_en", 1)
+
+
+def conversion(timeline, start, x, shifted, preload):
+    """One conversion from cycle 0 at start; returns (end of the b0 trial, result)."""
+    tracking(timeline, start, preload)
+    trials, result = sar_trials(x + (ALPHA_UNITS if shifted else 0))
     timeline.set(start + 6 * PERIOD, "shift_dn", shifted)
     for index, trial in enumerate(trials):
         timeline.set_code(start + (6 + index) * PERIOD, trial)
     return start + 16 * PERIOD, result
-
 
 
 # ---------------------------------------------------------------- deck pieces
@@ -133,7 +138,6 @@ def block_lines():
         "cw_top top 0 30f",
         "cw_hold hold 0 30f",
     ]
-
 
 
 # ---------------------------------------------------------------- figures
@@ -191,21 +195,19 @@ def parse_weights(text):
     return weights
 
 
-def step_weight(weights, high, low):
-    """Charge of the DAC step from code high to code low, in mean LSB units."""
-    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
-    moved = 0.0
-    for bit in range(10):
-        change = ((high >> bit) & 1) - ((low >> bit) & 1)
-        moved += change * weights[f"bot{bit}"]
-    return moved / unit
-
+def mean_unit(weights):
+    """Mean bit unit of the array, sum(bot9..bot0) / 1023: one LSB."""
+    return sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
 
 
 def code_weight(weights, code):
     """DAC level of a code in mean LSB units."""
-    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
-    return sum(weights[f"bot{bit}"] for bit in range(10) if (code >> bit) & 1) / unit
+    return sum(weights[f"bot{bit}"] for bit in range(10) if (code >> bit) & 1) / mean_unit(weights)
+
+
+def step_weight(weights, high, low):
+    """Charge of the DAC step from code high to code low, in mean LSB units."""
+    return code_weight(weights, high) - code_weight(weights, low)
 
 
 # ---------------------------------------------------------------- run
@@ -217,7 +219,6 @@ def simulate(path):
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log').name}")
     return result.stdout
-
 
 
 # ---------------------------------------------------------------- command benches

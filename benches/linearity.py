@@ -13,7 +13,7 @@ of 256 hits a code, the SNDR from a coherent sine of 8192 samples.
 import pathlib
 import sys
 
-from frontend import BenchError, array_weights, signoff_environment
+from frontend import BenchError, signoff_environment
 import model_params
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -27,11 +27,9 @@ def main():
         print(f"linearity: {error}", file=sys.stderr)
         return 2
     try:
-        weights = array_weights(environment, folder)
-        params = model_params.measure(environment, folder, weights)
+        params, converter = model_params.model_converter(environment, folder)
         for line in model_params.report(params):
             print(line)
-        converter = model_params.converter(params, environment["seed"])
         figures = {
             "inl": inl(converter, seed=environment["seed"]),
             "dnl": dnl(converter, seed=environment["seed"]),

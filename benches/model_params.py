@@ -20,13 +20,13 @@ import math
 import pathlib
 import re
 
-from frontend import (BIAS_OHM, BOOST_CHARGE, PERIOD, WAKE, BenchError, Timeline, block_lines,
-                      code_weight, control_lines, ideal_input, parse_reads, sar_trials, simulate)
+from frontend import (ALPHA_UNITS, BIAS_OHM, BOOST_CHARGE, LEVELS_OHM, PERIOD, WAKE, BenchError, Timeline,
+                      array_weights, block_lines, code_weight, control_lines, ideal_input, mean_unit,
+                      parse_reads, sar_trials, simulate, tracking)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 UNIT_UM = (1.5, 1.5)
-LEVELS_OHM = [526.3, 3699.0, 10000.0, 27040.0, 80910.0]
 NOISE_BAND = (1e3, 10e9)
 SOURCE_OHM = 1000.0
 STEP_LSB = 64
@@ -135,13 +135,7 @@ def front_plan(vref):
         x = ideal_input(rntc)
         code = sar_trials(x)[1]
         other = code - STEP_LSB if code >= STEP_LSB else code + STEP_LSB
-        timeline.set_code(start, code)
-        timeline.set(start + PERIOD / 2, "drv_en", 0)
-        timeline.set(start + PERIOD / 2, "top_samp", 1)
-        timeline.set(start + PERIOD, "track", 1)
-        timeline.set(start + 5 * PERIOD, "top_samp", 0)
-        timeline.set(start + 5.5 * PERIOD, "track", 0)
-        timeline.set(start + 6 * PERIOD, "drv_en", 1)
+        tracking(timeline, start, code)
         step = start + 6 * PERIOD + STEP_READ
         timeline.set_code(step, other)
         levels.append({
@@ -267,8 +261,7 @@ def driver_error(residue):
 
 def model_alpha(weights):
     """Alpha from the array netlist: the shift group's C over the mean bit unit."""
-    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
-    return weights["bots"] / unit
+    return weights["bots"] / mean_unit(weights)
 
 
 # ---------------------------------------------------------------- top-switch leakage
@@ -304,9 +297,8 @@ def leak_alpha(found, weights, vref, cycles=10):
     Taken as if top stayed a full shift away for the whole conversion, which
     bounds the term, and in LSB of the mean unit at vref.
     """
-    unit = sum(weights[f"bot{bit}"] for bit in range(10)) / 1023
     charge = (found["leak_moved"] - found["leak_still"]) * cycles * PERIOD
-    return charge / (unit * vref)
+    return charge / (mean_unit(weights) * vref)
 
 
 # ---------------------------------------------------------------- all block runs
@@ -361,10 +353,8 @@ def measure(environment, folder, weights):
         "decision_noise_lsb": input_noise_v(noise) / slope,
         "sample_noise_lsb": sample_v / slope,
         "sampler_bow": sampler_bow(results),
-        "sampler": results,
         "residue": max((result["residue"] for result in results), key=abs),
         "unit_sigma": kit_unit_sigma(header),
-        "slope_v": slope,
     }
 
 
@@ -394,7 +384,7 @@ def converter(params, seed):
     units = unit_capacitances(params["unit_sigma"], numpy.random.default_rng(seed))
     counts = 2 ** numpy.arange(9, -1, -1)
     bits = numpy.array([weights[f"bot{bit}"] for bit in reversed(range(10))]) * units.bits / counts
-    shift = weights["bots"] * units.shift / 61
+    shift = weights["bots"] * units.shift / ALPHA_UNITS
     bow = params["sampler_bow"]
     return Converter.from_capacitances(
         bits, shift, dummy=weights["botd"] * units.dummy,
@@ -404,3 +394,9 @@ def converter(params, seed):
         decision_noise_lsb=params["decision_noise_lsb"],
         driver=driver_error(params["residue"]),
         sampler=lambda level: numpy.polyval(bow, level))
+
+
+def model_converter(environment, folder):
+    """Block runs and the model converter of a command bench's run."""
+    params = measure(environment, folder, array_weights(environment, folder))
+    return params, converter(params, environment["seed"])

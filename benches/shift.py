@@ -33,7 +33,7 @@ import math
 import pathlib
 import sys
 
-from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
+from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, LEVELS_OHM, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
                       WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
                       conversion, ideal_input, parse_reads, parse_weights, sar_trials, simulate,
                       step_weight, weight_deck, array_weights, signoff_environment)
@@ -45,7 +45,6 @@ from model import sampler_inl, usersmile_worst  # noqa: E402
 from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
 
 # ---------------------------------------------------------------- plan
-LEVELS_OHM = [526.3, 3699.0, 10000.0, 27040.0, 80910.0]
 ALPHA_SANITY = (55.0, 67.0)
 READS = ["plain", "step", "shifted"]
 

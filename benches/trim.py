@@ -16,7 +16,7 @@ import math
 import pathlib
 import sys
 
-from frontend import BenchError, array_weights, signoff_environment
+from frontend import BenchError, signoff_environment
 import model_params
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -31,9 +31,7 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 2
     try:
-        weights = array_weights(environment, folder)
-        params = model_params.measure(environment, folder, weights)
-        converter = model_params.converter(params, environment["seed"])
+        params, converter = model_params.model_converter(environment, folder)
         noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])
         record = usersmile_run(converter, 4, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP, shape="step",
                                seed=environment["seed"])

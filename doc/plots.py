@@ -32,7 +32,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import frontend  # noqa: E402
 import model_params  # noqa: E402
 from model import usersmile_run  # noqa: E402
 from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
@@ -112,10 +111,8 @@ def usersmile(run, out, work):
     folder = (run / "spec" / "shift" / "tt").resolve()
     environment = {"vdd": 1.8, "vref": 1.8, "temp": 27.0, "seed": 1,
                    "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice")}
-    weights = frontend.parse_weights((folder / "weights.log").read_text())
     work.mkdir(parents=True, exist_ok=True)
-    params = model_params.measure(environment, work, weights)
-    converter = model_params.converter(params, 1)
+    params, converter = model_params.model_converter(environment, work)
     noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
     first = True
