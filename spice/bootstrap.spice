@@ -50,13 +50,20 @@ xmgc1  n2    VDDA   n1   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0
 xmgd   n1    trackb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4  $ current-limited so the stack shares the drop
 
 * ---------------------------------------------------------------- output
-* 1290 squares of res_high_po (420 kOhm) into about 15 fF of switch gates and
-* wiring: gboost rises over 10 ns or more, so every plate follows its gate.
-xrg1   gi   gb1    VSS sky130_fd_pr__res_high_po w=0.35 l=150
-xrg2   gb1  gb2    VSS sky130_fd_pr__res_high_po w=0.35 l=150
-xrg3   gb2  gboost VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* 1.7 MOhm of res_xhigh_po into about 15 fF of switch gates and wiring: at
+* tt gboost passes 0.6 V 10 ns after track rises and 2.5 V after 56 ns
+* (power-down bench). Every plate follows its gate, and the first tracking
+* after wake-up, which moves plates from the kept code to vin, lifts the top
+* plate slowly enough that a plate already at vin stays near it. With 420
+* kOhm (a 10 ns ramp) such a plate rose 0.35 V above VREF. A res_high_po of
+* the same resistance loaded gi with its own capacitance and cut the boost
+* from 1.50 to 1.27 V above vin, which bowed the sampler's transfer.
+xrg1   gi   gb1    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xrg2   gb1  gb2    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xrg3   gb2  gboost VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xmoc2  gboost gboost o2  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ output pull-down: diode, as gboost lags P while rising
 xmoc1  o2    VDDA   o1   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ cascode
+xco1   o1    VSS    sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1                                     $ 4.5 fF: trackb's fall kicked o1 0.19 V below VSS
 xmod   o1    trackb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4  $ current-limited
 
 .ends bootstrap

@@ -18,6 +18,9 @@ xp1 mid a VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25
 * delay_tt.csv, 10 fF row: 73 ps rising, 54 ps falling
 xn2 y mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 +   ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* 4.5 fF at the output (delay_tt.csv: 73 ps at 10 fF, 128 ps at 20 fF): with a light load, mid's edge kicked y 0.17 V past
+* the rail through the output pair's gate-drain capacitance
+xcy y VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1
 xp2 y mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
 +   ad=0.435 as=0.435 pd=3.58 ps=3.58
 

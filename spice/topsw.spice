@@ -47,21 +47,48 @@ xmpgv  pgate top_samp VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 
 xmcas  gate  VDDA  mid VSS    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdis  mid   sampb VSS VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gate to VSS in about 1 ns
 
+* ---------------------------------------------------------------- switch gates
+* The switches' gates are fed from gate through res_xhigh_po, so that a
+* switch that closes with its two sides far apart (top and hold left near
+* VSS by an unknown start, with vcm up) passes only the current its plate
+* can take at a few tenths of a volt of overdrive: a gate that boosted in
+* 0.5 ns put 2.13 V across the hold switch and 2.01 V across the top
+* switches. The hold switch's gate gh (600 kOhm into its gate and 50 fF)
+* reaches 90 % 80 to 125 ns after top_samp rises, the top switches' gate gt
+* (210 kOhm into their 50 fF) 9 to 18 ns after it (power-down bench, tt);
+* the top plate follows in 5 ns, and plates that go to VSS at the same
+* reset pull it below VSS if gt is as slow as gh. In operation top and
+* hold are within a few LSB of vcm when the switches close, 500 ns before
+* the sampling edge. The opening edge, which samples, does not pass the
+* resistors: a copy of the cascoded pull-down discharges each gate, with
+* loads of about 50 fF on both.
+xrgh1  gate  gh1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrgh2  gh1   gh2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrgh3  gh2   gh    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcgh   gh    VSS   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1                                                   $ 50 fF
+xrgt1  gate  gt1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
+xrgt2  gt1   gt2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
+xrgt3  gt2   gt    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
+xmcast gt    VDDA  midt VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ as xmcas
+xmdist midt  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ as xmdis
+xmcash gh    VDDA  midh VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ as xmcas
+xmdish midh  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ as xmdis
+
 * ---------------------------------------------------------------- top switch
 * Six units of the hold switch, for equal RC on 6.2 pF and on 1.2 pF, so
 * that injection and vcm drift are common to top and hold. Standard Vt and
 * L = 1 um keep the off current at junction level (0.09 nA at ff_hot).
 * gmid_nfet_01v8_ss_cold, L = 1, VSB = 0.8 V: Vth 0.84 V, which leaves the
 * 1.26 V boost 0.42 V of overdrive and the top plate a 5 ns time constant.
-xmt1   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt6   top   gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6   top   gt    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- hold switch and capacitor
-xmh    hold  gate  vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58          $ one unit
+xmh    hold  gh    vcm VSS    sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58          $ one unit
 xch    hold  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 mult=1                                          $ 1.0 pF, with wire and preamp input 1.2 pF
 
 .ends topsw
