@@ -51,7 +51,7 @@ xmgd   n1    trackb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0
 
 * ---------------------------------------------------------------- output
 * 1.7 MOhm of res_xhigh_po into about 15 fF of switch gates and wiring: at
-* tt gboost passes 0.6 V 10 ns after track rises and 2.5 V after 56 ns
+* tt gboost passes 0.6 V 10 ns after track rises and 2.5 V after 54 ns
 * (power-down bench). Every plate follows its gate, and the first tracking
 * after wake-up, which moves plates from the kept code to vin, lifts the top
 * plate slowly enough that a plate already at vin stays near it. With 420

@@ -48,27 +48,28 @@ xmcas  gate  VDDA  mid VSS    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0
 xmdis  mid   sampb VSS VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gate to VSS in about 1 ns
 
 * ---------------------------------------------------------------- switch gates
-* The switches' gates are fed from gate through res_xhigh_po, so that a
+* The switches' gates are fed from gate through res_high_po, so that a
 * switch that closes with its two sides far apart (top and hold left near
 * VSS by an unknown start, with vcm up) passes only the current its plate
 * can take at a few tenths of a volt of overdrive: a gate that boosted in
 * 0.5 ns put 2.13 V across the hold switch and 2.01 V across the top
 * switches. The hold switch's gate gh (600 kOhm into its gate and 50 fF)
-* reaches 90 % 80 to 125 ns after top_samp rises, the top switches' gate gt
-* (210 kOhm into their 50 fF) 9 to 18 ns after it (power-down bench, tt);
+* reaches 90 % 76 to 119 ns after top_samp rises, the top switches' gate gt
+* (210 kOhm into their 50 fF) 9 to 16 ns after it (power-down bench, tt);
 * the top plate follows in 5 ns, and plates that go to VSS at the same
 * reset pull it below VSS if gt is as slow as gh. In operation top and
 * hold are within a few LSB of vcm when the switches close, 500 ns before
 * the sampling edge. The opening edge, which samples, does not pass the
 * resistors: a copy of the cascoded pull-down discharges each gate, with
-* loads of about 50 fF on both.
-xrgh1  gate  gh1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xrgh2  gh1   gh2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xrgh3  gh2   gh    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+* loads of about 50 fF on both. (res_xhigh_po, with a sixth of the length,
+* stopped ngspice at the opening edge in the model's offset deck at ff_hot.)
+xrgh1  gate  gh1   VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xrgh2  gh1   gh2   VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xrgh3  gh2   gh    VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xcgh   gh    VSS   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1                                                   $ 50 fF
-xrgt1  gate  gt1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
-xrgt2  gt1   gt2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
-xrgt3  gt2   gt    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
+xrgt1  gate  gt1   VSS sky130_fd_pr__res_high_po w=0.35 l=74
+xrgt2  gt1   gt2   VSS sky130_fd_pr__res_high_po w=0.35 l=74
+xrgt3  gt2   gt    VSS sky130_fd_pr__res_high_po w=0.35 l=74
 xmcast gt    VDDA  midt VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ as xmcas
 xmdist midt  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ as xmdis
 xmcash gh    VDDA  midh VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ as xmcas
