@@ -115,7 +115,7 @@ error, so the sampler INL is given on its own line in section 4.
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run of commit 8e6a62c
+The figures below come from the clean-clone CI run of commit f3f598a
 (`bash .ci/run`, `signoff run` on both configurations) at the corners tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and
 ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF equal to
@@ -132,22 +132,22 @@ Figure                                         Min     Typ     Max     Limit    
 Conversion error, plain and shifted codes      0.00    0.50    0.50    2.5      LSB     schematic, extracted DAC
 Wake-up, release to a settled code             3.50    3.50    3.50    5        us      schematic, extracted DAC
 First code's error beyond later codes          0       0       0       0.5      LSB     schematic, extracted DAC
-Active current, VDDA and VREF, 500 kS/s                23.6            120      uA      schematic, extracted DAC
-Power-down current, VDDA and VREF                              0.044   3        uA      schematic, extracted DAC
+Active current, VDDA and VREF, 500 kS/s                22.2            120      uA      schematic, extracted DAC
+Power-down current, VDDA and VREF                              0.047   3        uA      schematic, extracted DAC
 Bias start-up to 2 percent                     0.149           0.189   1        us      schematic
 Bias loop gain, loop broken                    0.432   0.445   0.450   0.8              schematic
 Comparator decision, 0.5 LSB overdrive                         3.00    40       ns      schematic (ss_cold)
-Comparator offset, mean -3 sigma / +3 sigma    -4.00           3.52    +-7.03   mV      schematic, 30 samples
+Comparator offset, mean -3 sigma / +3 sigma    -4.48           4.69    +-7.03   mV      schematic, 30 samples
 Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
-Alpha, mean over the levels                    60.958  60.968  60.971           LSB     schematic, extracted DAC
-Alpha variation, 5 to 89 percent               0.0055  0.0078  0.0180  0.05     LSB     schematic, extracted DAC
-Alpha, model against transistors               0.005   0.005   0.011   0.25     LSB     model and schematic
+Alpha, mean over the levels                    60.960  60.975  60.986           LSB     schematic, extracted DAC
+Alpha variation, 5 to 89 percent               0.0126  0.0126  0.0135  0.05     LSB     schematic, extracted DAC
+Alpha, model against transistors               0.009   0.010   0.015   0.25     LSB     model and schematic
 Comparator decision noise (.noise estimate)    0.085   0.095   0.112   0.1      LSB rms model's block run
-Sampler INL, not seen by the self-test         0.23    0.32    0.52             LSB     model's block run
-DNL, 10 mismatch samples at tt                 0.14            0.27    0.5      LSB     model
-SNDR, 10 mismatch samples at tt                60.1            61.3    58 min   dB      model
-USER-SMILE INL error, 4 hits a code            0.325   0.331   0.331   0.3      LSB     model
-USER-SMILE INL error, 32 hits a code           0.224   0.248   0.248   0.3      LSB     model
+Sampler INL, not seen by the self-test         0.21    0.31    0.54             LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.15            0.25    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                59.7            61.4    58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.305   0.350   0.350   0.3      LSB     model
+USER-SMILE INL error, 32 hits a code           0.228   0.240   0.240   0.3      LSB     model
 ============================================== ======= ======= ======= ======== ======= ==========================
 
 For each figure measured at several corners, Typ is the value at tt, and Min
@@ -183,22 +183,23 @@ Power at 8 MHz, typical library             84.6 uW           flow's power repor
 The logic power is OpenROAD's estimate at the flow's default switching
 activity, not a simulation of the conversion sequence.
 
-Three rows of the project's own are missed at tt and ff_hot and met at
+Three rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
-source and drain. The worst device is in
-the plate drivers or the hold switch: 2.13 V at tt, 1.97 V at ss_cold and
-2.33 V at ff_hot while converting, and 2.15, 1.92 and 2.38 V during a
-power-down entry at full scale, with the same figures for a reset entry. At
-ff_hot VDDA itself is 1.98 V, so any node that overshoots a rail passes the
-limit (doc/attempts/device_stress.md).
+source and drain. The worst device reaches 1.97 V at tt and 1.92 V at
+ss_cold while converting, 1.97 and 1.82 V during a power-down entry at full
+scale, and the same for a reset entry. At ff_hot VDDA itself is 1.98 V, so
+any node that overshoots a rail passes the limit: 2.26 and 2.31 V, set by
+the first nanoseconds of each run, where the plates leave the operating
+point's levels, and 2.17 to 2.18 V in operation
+(doc/attempts/device_stress.md).
 
 5. Figure of merit
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
-23.6 uA at 1.8 V (42.5 uW), the logic's 84.6 uW, fs = 500 kS/s and the
-model's lowest SNDR of 60.1 dB over ten mismatch samples (ENOB 9.69), it is
-127 uW / (824 x 500 kS/s) = 309 fJ a conversion step. The logic's estimate
+22.2 uA at 1.8 V (39.9 uW), the logic's 84.6 uW, fs = 500 kS/s and the
+model's lowest SNDR of 59.7 dB over ten mismatch samples (ENOB 9.62), it is
+125 uW / (785 x 500 kS/s) = 317 fJ a conversion step. The logic's estimate
 is two thirds of the total.
 
 6. Curves

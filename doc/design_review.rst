@@ -78,9 +78,9 @@ The following table lists the findings of the first review.
      - 32 hits a code for the binding row, four in the estimator's own tests.
      - The second review (R2-5 below) changes the row back to four hits.
        Row usersmile_inl (shift bench, model converter from its own block
-       runs): 0.331, 0.325 and 0.326 LSB at tt, ss_cold and ff_hot at four
-       hits, and row usersmile_32 at 32 hits: 0.248, 0.237 and 0.224 LSB
-       (clean-clone CI run of commit 8e6a62c). Missed and listed, with three
+       runs): 0.350, 0.305 and 0.326 LSB at tt, ss_cold and ff_hot at four
+       hits, and row usersmile_32 at 32 hits: 0.240, 0.239 and 0.228 LSB
+       (clean-clone CI run of commit f3f598a). Missed and listed, with three
        attempts in doc/attempts/usersmile_inl.md. make
        usersmile-distribution records 500 seeds a shape
        (doc/usersmile-distribution.md).
@@ -100,27 +100,30 @@ The following table lists the findings of the first review.
        clear the plates MSB first, then pd_a.
      - Bench powerdown asserts PD in cycle 7 of a shifted conversion at 89
        percent and at full scale. Row powerdown_top_min is met (the top plate
-       stays at or above 0 V). Row powerdown_stress is missed, now by the
-       MSB plate driver and, at ff_hot, by nodes that overshoot a 1.98 V
-       rail (R3). Reset in mid-conversion takes the same entry. The logic
+       stays at or above 0 V). Row powerdown_stress is met at tt (1.97 V)
+       and ss_cold (1.82 V) and missed at ff_hot (2.31 V), by nodes that
+       overshoot a 1.98 V rail (R3). Reset in mid-conversion takes the same entry. The logic
        bench checks its order from every cycle (row logic_bench), and the
        powerdown bench runs it on transistors with RST_N in cycle 7 (entry =
        1): row reset_entry_top_min met at every corner (top plate at or
-       above 0 V), row reset_entry_stress met at ss_cold and missed at tt
-       and ff_hot by the same devices as device_stress (clean-clone CI run
-       of commit 8e6a62c).
+       above 0 V), row reset_entry_stress met at tt (1.97 V) and ss_cold
+       (1.82 V) and missed at ff_hot (2.26 V) by the same devices as
+       device_stress (clean-clone CI run of commit f3f598a).
    * - D9
      - The bootstrap overstresses input switches whose plates start at a rail.
      - Moderate
-     - gboost rises over 10 ns or more; cascoded pull-downs.
+     - gboost rises over 10 ns or more (now 54 ns to 2.5 V at tt);
+       cascoded pull-downs.
      - Row device_stress on the channel bench (every device, every corner).
        With the comparator of section 3 the worst device was the MSB plate's
        pull-down, kicked above VREF at the start of tracking; a PMOS beside
        each input switch and a capacitor on the drivers' stack node followed
-       (doc/failures/driver-track-kick.md). The row is then met at ss_cold
-       (1.97 V) and missed at tt (2.13 V) and ff_hot (2.33 V), clean-clone
-       CI run of commit 8e6a62c. Listed in signoff/pending with five
-       attempts (doc/attempts/device_stress.md).
+       (doc/failures/driver-track-kick.md), then the repairs of attempt 6
+       (switch gates, stack nodes, keepers, buffer loads, a slower first
+       tracking). The row is met at tt (1.97 V) and ss_cold (1.92 V) and
+       missed at ff_hot (2.26 V), clean-clone CI run of commit f3f598a.
+       Listed in signoff/pending with six attempts
+       (doc/attempts/device_stress.md).
    * - D10
      - The fault meant to move a model figure moved none.
      - Moderate
@@ -145,9 +148,9 @@ The following table lists the findings of the first review.
      - The estimator's tests plant driver nonlinearity and report a sampler
        bow apart.
      - tests/test_model_selftest.py plants both. The shift bench prints the
-       model's sampler INL, which the self-test cannot see: 0.32, 0.52 and
-       0.23 LSB at tt, ss_cold and ff_hot (clean-clone CI run of commit
-       8e6a62c); the datasheet gives it as its own line.
+       model's sampler INL, which the self-test cannot see: 0.31, 0.54 and
+       0.21 LSB at tt, ss_cold and ff_hot (clean-clone CI run of commit
+       f3f598a); the datasheet gives it as its own line.
    * - D13
      - error_lsb written with the wrong unit.
      - Moderate
@@ -198,8 +201,8 @@ case, what was done and the run that covers it.
      - The model's alpha is the shift group's capacitance over the mean bit
        unit from an AC run of the array netlist, plus a top-switch leakage
        term from its own DC run (benches/model_params.py); it never reads
-       the level runs. Row alpha_agreement: 0.005, 0.007 and 0.011 LSB at
-       tt, ss_cold and ff_hot (clean-clone CI run of commit 8e6a62c).
+       the level runs. Row alpha_agreement: 0.010, 0.015 and 0.009 LSB at
+       tt, ss_cold and ff_hot (clean-clone CI run of commit f3f598a).
        tests/test_shift.py shows that a transistor alpha 2 LSB off fails
        the row.
    * - R2-4
@@ -259,8 +262,20 @@ block on the schematic.
      - Row first_code (channel bench, first code's error beyond the later
        codes', at most 0.5 LSB): 0 at every corner and level. The bench
        prints vcm_first_mv and vcm_slope_mv_us; vcm moves by 3.2 mV/us or
-       less just before the first sample (was 810 mV/us at ss_cold). Row
-       wakeup at 5, 50 and 89 percent: 3.50 us at every corner.
+       less just before the first sample (was 810 mV/us at ss_cold) in the
+       run of commit 8e6a62c. After the stress repairs
+       (doc/attempts/device_stress.md, attempt 6) vcm at the first sample
+       is 15 to 19 mV from its value at the end of the record in the
+       channel runs, and 31 to 42 mV in the far-end runs, against the
+       architecture's 2 mV, and moves by up to 5.2 and 8.2 mV/us there
+       (clean-clone CI run of commit f3f598a). Most of the distance is the
+       end value: in operation vcm now sits about 15 mV lower at tt (0.905
+       against 0.920 V at 6 us), because the switch gates' added load (the
+       50 fF MIM on gh and the resistors' own capacitance) is recharged
+       from vcm through the boost capacitor at each conversion, about 0.1
+       uA from the divider's 150 kOhm. Row first_code and row
+       wake_far_first are still 0 at every corner and level. Row wakeup at 5, 50 and 89
+       percent: 3.50 us at every corner.
    * - R3
      - The latch's precharge kicks the preamplifier outputs up to 3.08 V at
        ff_hot, which puts 2.55 V across the input pair.
@@ -273,11 +288,10 @@ block on the schematic.
        ss_cold, offset -5.30 to 4.89 mV (30 samples) and -4.52 to 4.31 mV
        (300 samples, doc/offset300.md). With the preamplifier's band limit
        added later, the decision takes 3.00 ns at ss_cold and the offset
-       is -4.00 to 3.52 mV (clean-clone CI run of commit 8e6a62c). Rows
-       device_stress and powerdown_stress are met at ss_cold and missed at
-       tt, by the plate drivers and the hold switch's boosted gate, and at
-       ff_hot, where any node that overshoots a 1.98 V rail passes the limit
-       (signoff/pending, doc/attempts/device_stress.md).
+       is -4.48 to 4.69 mV (clean-clone CI run of commit f3f598a). Rows
+       device_stress and powerdown_stress are met at tt and ss_cold and
+       missed at ff_hot, where any node that overshoots a 1.98 V rail
+       passes the limit (signoff/pending, doc/attempts/device_stress.md).
    * - R4
      - The bias loop's stability was only a comment.
      - Moderate

@@ -32,5 +32,14 @@ after attempt 2 (doc/attempts/device_stress.md, attempt 5), which moved the
 model's sampler and driver terms, and the clean-clone CI run of commit
 8e6a62c reads 0.331, 0.325 and 0.326 LSB at tt, ss_cold and ff_hot, and
 0.248, 0.237 and 0.224 LSB at 32 hits a code, where the row usersmile_32
-holds it. The row stays listed in signoff/pending with these figures; the
-best figure so far is 0.297 LSB at ss_cold (attempt 2).
+holds it. The stress repairs of attempt 6 on the stress rows (the switch
+gates, the plate drivers and the first tracking) moved the model's
+parameters again by under 0.02 LSB (sampler bow 0.378 to 0.366 LSB peak to
+peak at tt, offset and driver residue in the fourth digit), and the
+clean-clone CI run of commit f3f598a reads 0.350, 0.305 and 0.326 LSB at tt,
+ss_cold and ff_hot, and 0.240, 0.239 and 0.228 LSB at 32 hits a code. With
+the codes quantised, a change that small redraws which codes the fixed noise
+seed flips, so the single record moves within the spread of the 500-seed
+record (p90 0.422 LSB). These are not attempts on this row. The row stays
+listed in signoff/pending with these figures; the best figure so far is
+0.297 LSB at ss_cold (attempt 2).
