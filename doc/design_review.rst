@@ -64,7 +64,8 @@ The following table lists the findings of the first review.
      - Serious
      - Standard-Vt, L = 1 um top and hold switches.
      - Row topsw_leakage (bench topsw_leak, top at VCM +- 0.8 V, ff_hot):
-       0.09 nA. The shift bench at ff_hot reads alpha_pp 0.023 LSB.
+       0.09 nA. The shift bench at ff_hot reads alpha_pp 0.013 LSB
+       (clean-clone CI run of commit f3f598a).
    * - D5
      - The offset budget did not close with a 15 um^2 pair.
      - Serious
@@ -183,7 +184,8 @@ case, what was done and the run that covers it.
        closes; fast is raised; the plates are cleared one bit a cycle, MSB
        first, with the top switch closed.
      - Bench powerdown (PD in cycle 7, 89 percent and full scale, every
-       corner): powerdown_top_min met, powerdown_stress missed, as in D8.
+       corner): powerdown_top_min met, powerdown_stress met at tt and
+       ss_cold and missed at ff_hot, as in D8.
    * - R2-2
      - A shifted code below 61 pre-loads a wrapped code (1020) and lifts the
        top plate to 2.8 V.
