@@ -106,8 +106,10 @@ xmsoq  ngs   pd     nso  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29 as=0
 xcnso  nso   VDDA   sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1                                      $ 10 fF, as xceo
 xmson  ngs   sdb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xmsom  ngs   pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xcpgs  pgs   VSS    sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1                                      $ 4.5 fF on each gate: shift_dn's edge dipped ngs below VSS while
-xcngs  ngs   VSS    sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1                                      $ bots sat at VREF (xmshn, 1.97 V at tt)
+* 4.5 fF on each driver gate: shift_dn's edge dipped ngs below VSS while
+* bots sat at VREF (xmshn, 1.97 V at tt)
+xcpgs  pgs   VSS    sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1
+xcngs  ngs   VSS    sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1
 xmshp  bots  pgs    VREF VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ 1.5 kOhm, 0.5 ns
 xmshn  bots  ngs    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 1.2 kOhm, 0.4 ns
 xmskp  bots  pd     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4   $ power-down keeper, as xmkp

@@ -77,7 +77,8 @@ xmdish midh  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0
 
 * ---------------------------------------------------------------- top switch
 * Six units of the hold switch, for equal RC on 6.2 pF and on 1.2 pF, so
-* that injection and vcm drift are common to top and hold. Standard Vt and
+* that injection and vcm drift are common to top and hold at the opening
+* edge, where gt and gh fall through equal pull-downs. Standard Vt and
 * L = 1 um keep the off current at junction level (0.09 nA at ff_hot).
 * gmid_nfet_01v8_ss_cold, L = 1, VSB = 0.8 V: Vth 0.84 V, which leaves the
 * 1.26 V boost 0.42 V of overdrive and the top plate a 5 ns time constant.
