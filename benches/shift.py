@@ -21,8 +21,10 @@ the schematic array).
 The model then takes its parameters from its own block runs (model_params)
 and gives alpha from the array's capacitances, never from the readings above;
 model_diff_lsb is its largest distance from them. The model converter with
-the kit's unit mismatch also runs the USER-SMILE self-test, at four and at
-32 hits a code.
+the kit's unit mismatch also runs the USER-SMILE self-test: the conversion
+form on the two-ramp record at four and at 32 hits a code and on the
+alternating record that the channel makes, and the pair form on the
+two-ramp record beside them.
 
 Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF, SIGNOFF_TEMP and SIGNOFF_SEED.
@@ -47,6 +49,12 @@ from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
 # ---------------------------------------------------------------- plan
 ALPHA_SANITY = (55.0, 67.0)
 READS = ["plain", "step", "shifted"]
+SELFTESTS = [
+    ("usersmile_error_lsb",       4,  {"form": "conversions", "record": "two-ramp"}),
+    ("usersmile_error_32_lsb",    32, {"form": "conversions", "record": "two-ramp"}),
+    ("usersmile_alternating_lsb", 4,  {"form": "conversions", "record": "alternating"}),
+    ("usersmile_pairs_lsb",       4,  {"form": "pairs", "record": "two-ramp"}),
+]
 
 
 def read_code(x):
@@ -180,14 +188,15 @@ def main(argv):
             print(line)
         difference = model_difference([params["alpha"]] * len(alphas), alphas)
 
-        # self-test: the row's record and the one of 32 hits a code
+        # self-test: the row's record, 32 hits a code, the channel's own record, the pair form
         converter = model_params.converter(params, environment["seed"])
         noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])
-        error, shape = usersmile_worst(converter, 4, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP, seed=environment["seed"])
-        error32, shape32 = usersmile_worst(converter, 32, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP,
-                                           seed=environment["seed"])
+        selftests = {}
+        for name, hits, options in SELFTESTS:
+            selftests[name] = usersmile_worst(converter, hits, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP,
+                                              seed=environment["seed"], **options)
+            print(f"* USER-SMILE {name}: worst shape {selftests[name][1]}")
         bow = sampler_inl(converter)
-        print(f"* USER-SMILE worst shape {shape} at 4 hits a code, {shape32} at 32")
         print(f"* sampler INL {numpy.abs(bow).max():.3f} LSB, which the self-test cannot see")
     except (BenchError, ValueError) as error:
         print(f"shift: {error}", file=sys.stderr)
@@ -195,8 +204,8 @@ def main(argv):
     print(f"alpha_mean_lsb = {mean:.4f}")
     print(f"alpha_pp_lsb = {alpha_spread(alphas):.4f}")
     print(f"model_diff_lsb = {difference:.4f}")
-    print(f"usersmile_error_lsb = {error:.4f}")
-    print(f"usersmile_error_32_lsb = {error32:.4f}")
+    for name, _, _ in SELFTESTS:
+        print(f"{name} = {selftests[name][0]:.4f}")
     return 0
 
 

@@ -5,6 +5,7 @@
 """Write a recorded model run as a Markdown page.
 
 Usage: python3 -m model.record distribution OUT COMMIT [--seeds N] [--jobs J]
+       python3 -m model.record knots OUT COMMIT [--seeds N] [--jobs J]
        python3 -m model.record linearity OUT COMMIT [--samples N] [--jobs J]
 """
 
@@ -15,7 +16,7 @@ import sys
 
 import numpy as np
 
-from . import linearity, selftest, stimulus
+from . import linearity, selftest, stimulus, usersmile
 from .converter import Converter, unit_capacitances
 
 # Unit capacitor sigma from the kit's MIM matching figure (sw_mm_cmim, 0.47 %
@@ -30,6 +31,12 @@ SAMPLE_NOISE   = 0.05    # LSB rms, every sample
 
 SHAPES     = ("constant", "linear", "step")
 HITS       = (stimulus.ROW_HITS, stimulus.SIDE_HITS)
+FORMS      = {"conversions": "conversion form", "pairs": "pair form"}
+
+# knot sweep: spacings in codes of travel, and the hits a code it runs at
+SPACINGS    = (16, 32, 64, 128, 256)
+SWEEP_HITS  = (4, 16, 64)
+SWEEP_SHAPE = ("linear", "step")
 DNL_LIMIT  = 0.5
 SNDR_LIMIT = 58.0
 
@@ -56,15 +63,22 @@ def _pool(function, items, jobs):
 
 
 # ---------------------------------------------------------------- distribution
+def kit_converter(seed):
+    return Converter.from_units(unit_capacitances(KIT_SIGMA, np.random.default_rng(seed)))
+
+
 def distribution_seed(seed):
-    """USER-SMILE error of one mismatch sample for every shape and hit count."""
-    converter = Converter.from_units(unit_capacitances(KIT_SIGMA, np.random.default_rng(seed)))
+    """USER-SMILE error of one mismatch sample for every record, form, shape and hit count."""
+    converter = kit_converter(seed)
     reference = selftest.reference_inl(converter)
     errors = {}
     for hits in HITS:
-        for shape in SHAPES:
-            errors[hits, shape] = selftest.usersmile_error(
-                converter, hits, shape=shape, seed=1_000_000 + seed, reference=reference)
+        for kind in stimulus.RECORDS:
+            for form in FORMS:
+                for shape in SHAPES:
+                    errors[hits, kind, form, shape] = selftest.usersmile_error(
+                        converter, hits, shape=shape, seed=1_000_000 + seed, reference=reference,
+                        form=form, record=kind)
     return errors
 
 
@@ -73,8 +87,11 @@ def noise_bounds():
     converter = Converter.ideal()
     bounds = {}
     for hits in HITS:
-        run = selftest.usersmile_run(converter, hits, shape="constant", alpha_pp=0.0)
-        bounds[hits] = selftest.noise_bound(run.estimate, selftest.ROW_NOISE)
+        for kind in stimulus.RECORDS:
+            for form in FORMS:
+                run = selftest.usersmile_run(converter, hits, shape="constant", alpha_pp=0.0,
+                                             form=form, record=kind)
+                bounds[hits, kind, form] = selftest.noise_bound(run.estimate, selftest.ROW_NOISE)
     return bounds
 
 
@@ -85,18 +102,22 @@ def distribution_page(seeds, jobs, commit):
 
     rows, reading = [], []
     for hits in HITS:
-        figures = {shape: [result[hits, shape] for result in results] for shape in SHAPES}
-        figures["worse of linear and step"] = list(np.maximum(figures["linear"], figures["step"]))
-        for name, values in figures.items():
-            stats = summary(values, limit)
-            rows.append(f"| {hits:>2} | {name:<24} | {stats['median']:.3f} | {stats['p90']:.3f} "
-                        f"| {stats['p99']:.3f} | {stats['max']:.3f} | {100 * stats['above']:5.1f} % |")
-        worst = summary(figures["worse of linear and step"], limit)
-        reading.append(
-            f"At {hits} hits a code, {100 * worst['above']:.1f} % of the {seeds} records exceed the "
-            f"{limit} LSB row in the worse of the linear and step shapes (p99 {worst['p99']:.3f} LSB, "
-            f"largest {worst['max']:.3f} LSB). Noise alone gives {bounds[hits]:.3f} LSB at 3 sigma "
-            f"at the worst code.")
+        for kind in stimulus.RECORDS:
+            for form, label in FORMS.items():
+                figures = {shape: [result[hits, kind, form, shape] for result in results] for shape in SHAPES}
+                figures["worse of linear and step"] = list(np.maximum(figures["linear"], figures["step"]))
+                for name, values in figures.items():
+                    stats = summary(values, limit)
+                    rows.append(f"| {hits:>2} | {kind:<11} | {label:<15} | {name:<24} | {stats['median']:.3f} "
+                                f"| {stats['p90']:.3f} | {stats['p99']:.3f} | {stats['max']:.3f} "
+                                f"| {100 * stats['above']:5.1f} % |")
+                worst = summary(figures["worse of linear and step"], limit)
+                reading.append(
+                    f"At {hits} hits a code on the {kind} record, the {label} leaves "
+                    f"{100 * worst['above']:.1f} % of the {seeds} records above the {limit} LSB row in the "
+                    f"worse of the linear and step shapes (median {worst['median']:.3f}, p99 "
+                    f"{worst['p99']:.3f}, largest {worst['max']:.3f} LSB). Noise alone gives "
+                    f"{bounds[hits, kind, form]:.3f} LSB at 3 sigma at the worst code.")
 
     table = "\n".join(rows)
     return f"""# USER-SMILE error distribution
@@ -105,23 +126,119 @@ Generated by `make usersmile-distribution` (model/record.py) on commit {commit} 
 
 ## 1. Conditions
 
-Every record is one mismatch sample of the array at a unit sigma of {100 * KIT_SIGMA:.3f} %, the kit's MIM matching figure for the unit. It is converted as two ramps bowed by 27x^2(x-1) LSB, one plain and one shifted, with {selftest.ROW_NOISE} LSB rms noise added to every sampled input. Alpha varies by {selftest.ROW_ALPHA_PP} LSB peak to peak between 5 % and 89 % of full scale in the linear and step shapes.
+Every record is one mismatch sample of the array at a unit sigma of {100 * KIT_SIGMA:.3f} %, the kit's MIM matching figure for the unit, with {selftest.ROW_NOISE} LSB rms noise added to every sampled input. Alpha varies by {selftest.ROW_ALPHA_PP} LSB peak to peak between 5 % and 89 % of full scale in the linear and step shapes. The stimulus is the ramp bowed by 27x^2(x-1) LSB. The two-ramp record plays it twice, plain and shifted, as the specification gives it. The alternating record converts it once with plain and shifted conversions alternating, as the channel does with SHIFT_EN high, so that both records hold the same number of conversions at the same hits a code (counted in pairs).
+
+The pair form is the paper's equation 9 on the differences of the pairs (on the alternating record each plain code with the shifted code after it). The conversion form writes one equation a conversion with the stimulus as a cubic B-spline in time, its knots {usersmile.KNOT_TRAVEL:.0f} codes of travel apart.
 
 The error is the largest |INL_estimated - INL_histogram| over codes 1 to 1023. Both INLs are referred to the line through the first and last transitions, and the histogram comes from a dense ramp of {selftest.REFERENCE_HITS} hits a code through the same converter with its noise off. Seeds 0 to {seeds - 1} set the mismatch, and the seed plus 1000000 sets the noise.
 
 ## 2. Results
 
-The following table gives the error in LSB over {seeds} seeds for each alpha shape, and the share of records above {limit} LSB.
+The following table gives the error in LSB over {seeds} seeds for each record, form and alpha shape, and the share of records above {limit} LSB.
 
-| Hits | Alpha shape | Median | p90 | p99 | Max | Above {limit} LSB |
-|---|---|---|---|---|---|---|
+| Hits | Record | Form | Alpha shape | Median | p90 | p99 | Max | Above {limit} LSB |
+|---|---|---|---|---|---|---|---|---|
 {table}
 
 ## 3. Reading
 
 {chr(10).join(chr(10) + line for line in reading).strip()}
 
-The noise figure is the analysis of Section III-B of "USER-SMILE: Ultrafast Stimulus Error Removal and Segmented Model Identification of Linearity Errors for ADC Built-in Self-Test" (IEEE Transactions on Circuits and Systems I), evaluated on the record's own least-squares matrix with a pair noise of sqrt(2 (0.3^2 + 1/12)) LSB.
+The noise figure is the analysis of Section III-B of "USER-SMILE: Ultrafast Stimulus Error Removal and Segmented Model Identification of Linearity Errors for ADC Built-in Self-Test" (IEEE Transactions on Circuits and Systems I), evaluated on each record's own least-squares matrix, with a pair noise of sqrt(2 (0.3^2 + 1/12)) LSB in the pair form and a conversion noise of sqrt(0.3^2 + 1/12) LSB in the conversion form.
+"""
+
+
+# ---------------------------------------------------------------- knot sweep
+def knots_seed(seed):
+    """Conversion-form error of one mismatch sample for every sweep case; NaN where refused."""
+    converter = kit_converter(seed)
+    reference = selftest.reference_inl(converter)
+    errors = {}
+    for name in stimulus.STIMULI:
+        for kind in stimulus.RECORDS:
+            for hits in SWEEP_HITS:
+                for shape in SWEEP_SHAPE:
+                    for spacing in SPACINGS:
+                        try:
+                            value = selftest.usersmile_error(
+                                converter, hits, shape=shape, seed=1_000_000 + seed, reference=reference,
+                                record=kind, stimulus_name=name, spacing=spacing)
+                        except ValueError:
+                            value = float("nan")
+                        errors[name, kind, hits, shape, spacing] = value
+    return errors
+
+
+def knots_cell(values):
+    values = np.asarray(values, dtype=float)
+    refused = int(np.isnan(values).sum())
+    if refused == values.size:
+        return "refused"
+    kept = values[~np.isnan(values)]
+    text = f"{np.median(kept):.3f} ({np.percentile(kept, 90):.3f})"
+    return text + (f", {refused} refused" if refused else "")
+
+
+def best_spacing(results):
+    """Spacing with the least sum of median errors over the stimuli that are no polynomial.
+
+    A spacing that refuses any record of those stimuli is not eligible.
+    """
+    scores = {}
+    for spacing in SPACINGS:
+        total = 0.0
+        for name in stimulus.STIMULI:
+            if name == "bowed ramp":
+                continue
+            for kind in stimulus.RECORDS:
+                for hits in SWEEP_HITS:
+                    for shape in SWEEP_SHAPE:
+                        values = np.array([result[name, kind, hits, shape, spacing] for result in results])
+                        if np.any(np.isnan(values)):
+                            total = float("inf")
+                        else:
+                            total += float(np.median(values))
+        scores[spacing] = total
+    return min(scores, key=scores.get), scores
+
+
+def knots_page(seeds, jobs, commit):
+    results = _pool(knots_seed, list(range(seeds)), jobs)
+    best, scores = best_spacing(results)
+
+    tables = []
+    for hits in SWEEP_HITS:
+        rows = []
+        for name in stimulus.STIMULI:
+            for kind in stimulus.RECORDS:
+                for shape in SWEEP_SHAPE:
+                    cells = [knots_cell([result[name, kind, hits, shape, spacing] for result in results])
+                             for spacing in SPACINGS]
+                    rows.append(f"| {name} | {kind} | {shape} | " + " | ".join(cells) + " |")
+        header = " | ".join(f"{spacing} codes" for spacing in SPACINGS)
+        tables.append(f"The following table gives the error at {hits} hits a code, median (p90) in LSB.\n\n"
+                      f"| Stimulus | Record | Alpha shape | {header} |\n"
+                      f"|---|---|---|{'---|' * len(SPACINGS)}\n" + "\n".join(rows))
+    agreement = ", the same" if best == usersmile.KNOT_TRAVEL else ", which is not the sweep's least"
+    score_text = ", ".join(f"{spacing} codes {'refused a record' if not np.isfinite(score) else f'{score:.2f}'}"
+                           for spacing, score in scores.items())
+    return f"""# Knot spacing of the conversion form
+
+Generated by `make usersmile-knots` (model/record.py) on commit {commit} from the model; do not edit by hand.
+
+## 1. Conditions
+
+The conversion form of the USER-SMILE estimator fits the stimulus as a cubic B-spline in time whose knots are spaced by the stimulus's own travel. This sweep runs the spacings {', '.join(str(spacing) for spacing in SPACINGS)} codes on three stimuli: the ramp bowed by 27x^2(x-1) LSB, which is a cubic in time and fits every spacing exactly, an RC charge over {stimulus.RC_TIMES:.0f} time constants from {stimulus.RC_SPAN[0]:.0f} to {stimulus.RC_SPAN[1]:.0f} LSB, and a sinusoidal drift of {stimulus.DRIFT_TURNS} periods between {stimulus.DRIFT_MID - stimulus.DRIFT_SWING:.0f} and {stimulus.DRIFT_MID + stimulus.DRIFT_SWING:.0f} LSB. The last two are no polynomial. Each runs on the two-ramp and the alternating record at {', '.join(str(hits) for hits in SWEEP_HITS)} hits a code (counted in pairs), with the linear and step alpha shapes of {selftest.ROW_ALPHA_PP} LSB peak to peak and {selftest.ROW_NOISE} LSB rms added noise.
+
+Every record is one mismatch sample at the kit's unit sigma of {100 * KIT_SIGMA:.3f} %. The error is the largest |INL_estimated - INL_histogram| over codes 1 to 1023, as in the distribution record. Seeds 0 to {seeds - 1} set the mismatch, and the seed plus 1000000 sets the noise. A record that the estimator refuses, because its residual shows a stimulus that the spline does not follow, is counted as refused.
+
+## 2. Results
+
+{chr(10).join(chr(10) + table + chr(10) for table in tables).strip()}
+
+## 3. Reading
+
+Summed over the two stimuli that are no polynomial, both records, every hit count and both shapes, the median errors are: {score_text}. The least is at {best} codes of travel between knots. The estimator uses {usersmile.KNOT_TRAVEL:.0f} codes{agreement}.
 """
 
 
@@ -183,10 +300,10 @@ The following table gives the largest |INL| and |DNL| and the SNDR of {samples} 
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=("distribution", "linearity"))
+    parser.add_argument("record", choices=("distribution", "knots", "linearity"))
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("commit")
-    parser.add_argument("--seeds", type=int, default=500)
+    parser.add_argument("--seeds", type=int, default=None)
     parser.add_argument("--samples", type=int, default=500)
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(argv)
@@ -194,7 +311,9 @@ def main(argv=None):
         parser.error("at most 2 jobs")
 
     if options.record == "distribution":
-        page = distribution_page(options.seeds, options.jobs, options.commit)
+        page = distribution_page(options.seeds or 500, options.jobs, options.commit)
+    elif options.record == "knots":
+        page = knots_page(options.seeds or 100, options.jobs, options.commit)
     else:
         page = linearity_page(options.samples, options.jobs, options.commit)
     options.out.write_text(page)

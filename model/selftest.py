@@ -15,6 +15,7 @@ ROW_ALPHA_PP    = 0.05    # LSB, alpha variation at its bound
 ALPHA_AGREEMENT = 0.25    # LSB, the specification's model agreement on alpha
 REFERENCE_HITS  = 256
 WORST_SHAPES    = ("linear", "step")
+FORMS           = ("conversions", "pairs")
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -60,8 +61,24 @@ def compare(estimated_inl, reference):
     return abs(value), code
 
 
+def estimate(record, form="conversions", alpha=None, spacing=usersmile.KNOT_TRAVEL):
+    """USER-SMILE estimate of a record in either form.
+
+    The pair form pairs the k-th plain with the k-th shifted conversion in
+    time order, which on the alternating record is the next conversion.
+    """
+    if form == "pairs":
+        order = np.argsort(record.times, kind="stable")
+        codes, flags = record.codes[order], record.shifted[order]
+        return usersmile.estimate(codes[flags == 0], codes[flags == 1], alpha=alpha)
+    if form == "conversions":
+        return usersmile.estimate_conversions(record.codes, record.shifted, record.times, alpha, spacing)
+    raise ValueError(f"estimator form {form!r} is not one of {', '.join(FORMS)}")
+
+
 def usersmile_run(converter, hits, noise_lsb=ROW_NOISE, alpha_pp=ROW_ALPHA_PP, shape="linear",
-                  seed=0, reference=None, alpha=None):
+                  seed=0, reference=None, alpha=None, form="conversions", record="two-ramp",
+                  stimulus_name="bowed ramp", spacing=usersmile.KNOT_TRAVEL):
     """One self-test record through the converter, estimated and held to the histogram.
 
     noise_lsb is added to the held input of every conversion, as the row's
@@ -71,23 +88,23 @@ def usersmile_run(converter, hits, noise_lsb=ROW_NOISE, alpha_pp=ROW_ALPHA_PP, s
     if reference is None:
         reference = reference_inl(converter)
     rng = np.random.default_rng(seed)
-    plain, shifted = stimulus.selftest_record(converter, hits, rng)
-    result = usersmile.estimate(plain, shifted, alpha=alpha)
+    codes = stimulus.conversion_record(converter, hits, rng, record, stimulus_name)
+    result = estimate(codes, form, alpha, spacing)
     error, code = compare(result.inl, reference)
     return SelfTest(error=error, code=code, alpha=result.alpha, estimate=result, reference=reference)
 
 
 def usersmile_error(converter, hits, noise_lsb=ROW_NOISE, alpha_pp=ROW_ALPHA_PP, shape="linear",
-                    seed=0, reference=None):
+                    seed=0, reference=None, **options):
     """Largest |INL_estimated - INL_histogram| over the codes, in LSB."""
-    return usersmile_run(converter, hits, noise_lsb, alpha_pp, shape, seed, reference).error
+    return usersmile_run(converter, hits, noise_lsb, alpha_pp, shape, seed, reference, **options).error
 
 
 def usersmile_worst(converter, hits, noise_lsb=ROW_NOISE, alpha_pp=ROW_ALPHA_PP, seed=0,
-                    shapes=WORST_SHAPES):
+                    shapes=WORST_SHAPES, **options):
     """Worse error of the alpha shapes, and the shape that gave it."""
     reference = reference_inl(converter)
-    errors = [usersmile_error(converter, hits, noise_lsb, alpha_pp, shape, seed, reference)
+    errors = [usersmile_error(converter, hits, noise_lsb, alpha_pp, shape, seed, reference, **options)
               for shape in shapes]
     index, value = histogram.worst(errors)
     return value, shapes[index]
@@ -99,6 +116,6 @@ def alpha_error(found, converter):
 
 
 def noise_bound(result, noise_lsb, sigmas=3.0):
-    """sigmas times the largest noise error of any code, Section III-B."""
-    sigma = result.sigma(usersmile.noise_sigma(noise_lsb), histogram.ENDPOINT)
+    """sigmas times the largest noise error of any code, Section III-B, in the result's form."""
+    sigma = result.sigma(result.noise_sigma(noise_lsb), histogram.ENDPOINT)
     return sigmas * float(sigma[1:TOP_CODE].max())

@@ -65,13 +65,14 @@ def test_shift_of_twice_the_units_is_caught_by_alpha():
     assert abs(selftest.alpha_error(run.alpha, netlist)) > selftest.ALPHA_AGREEMENT
 
 
-def test_even_shift_of_64_units_fails_the_figure():
+def test_even_shift_of_64_units_fails_the_pair_form():
     # A shift that is a multiple of 8 codes leaves the ISB and LSB segments
-    # unseen, so the estimate is noise there.
+    # unseen by the pairs, so their estimate is noise there. The conversion
+    # form sees those segments in every conversion and is not held to this.
     for seed in range(3):
         converter = Converter.from_units(
             unit_capacitances(BUDGET_SIGMA, np.random.default_rng(seed), shift_units=64))
-        assert selftest.usersmile_error(converter, 4, seed=seed) > selftest.ROW_LIMIT
+        assert selftest.usersmile_error(converter, 4, seed=seed, form="pairs") > selftest.ROW_LIMIT
 
 
 # ---------------------------------------------------------------- sampler
@@ -102,9 +103,13 @@ def test_row_at_32_hits_meets_the_limit():
     assert sum(error <= selftest.ROW_LIMIT for error in errors) >= 7
 
 
-@pytest.mark.xfail(strict=True, reason="four hits a code leave about 0.33 LSB at 3 sigma from noise "
-                                        "alone (Section III-B), above the 0.3 LSB row")
-def test_row_at_four_hits_meets_the_limit():
+@pytest.mark.parametrize("form", [
+    pytest.param("pairs", marks=pytest.mark.xfail(
+        strict=True, reason="four hits a code leave about 0.33 LSB at 3 sigma from noise alone in the "
+                            "pair form (Section III-B), above the 0.3 LSB row")),
+    "conversions",
+])
+def test_noise_bound_at_four_hits_is_within_the_limit(form):
     converter = budget_converter(0)
-    run = selftest.usersmile_run(converter, 4, shape="constant", alpha_pp=0.0)
+    run = selftest.usersmile_run(converter, 4, shape="constant", alpha_pp=0.0, form=form)
     assert selftest.noise_bound(run.estimate, selftest.ROW_NOISE) <= selftest.ROW_LIMIT
