@@ -375,15 +375,24 @@ def report(params):
 
 
 # ---------------------------------------------------------------- converter
-def converter(params, seed):
-    """The model converter at this corner, with the kit's unit mismatch drawn from seed."""
+def converter(params, seed, missing=None):
+    """The model converter at this corner, with the kit's unit mismatch drawn from seed.
+
+    missing names a bit group (bot9 to bot0) that loses one of its units.
+    """
     import numpy
     from model import Converter, unit_capacitances
 
     weights = params["weights"]
     units = unit_capacitances(params["unit_sigma"], numpy.random.default_rng(seed))
     counts = 2 ** numpy.arange(9, -1, -1)
-    bits = numpy.array([weights[f"bot{bit}"] for bit in reversed(range(10))]) * units.bits / counts
+    names = [f"bot{bit}" for bit in reversed(range(10))]
+    nominal = numpy.array([weights[name] for name in names]) / counts
+    bits = nominal * units.bits
+    if missing is not None:
+        if missing not in names:
+            raise BenchError(f"no bit group {missing!r} to take a unit from")
+        bits[names.index(missing)] -= nominal[names.index(missing)]
     shift = weights["bots"] * units.shift / ALPHA_UNITS
     bow = params["sampler_bow"]
     return Converter.from_capacitances(

@@ -1,27 +1,41 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py  bit-weight trim searched from the self-test's INL
+# trim.py  segment trim from the resolved self-test errors
 # ============================================================================
-"""Search a digital trim of the bit weights from the INL that USER-SMILE finds.
+"""Judge the segment trim over many model converters at this corner.
 
-The model converter comes from this run's own block runs (model_params), with
-the kit's unit mismatch drawn from SIGNOFF_SEED. One self-test record of the
-specification's stimulus (four hits a code, 0.3 LSB rms added noise, alpha
-stepping by 0.05 LSB) gives the estimated INL. The search then fits a trim of
-each bit weight in steps of 1/16 LSB to that estimate alone, and the trim is
-judged against the dense-ramp histogram INL of the same converter.
+alpha is measured on transistors at the shift bench's five levels, and its
+peak to peak sets both the model's alpha step and the trim's shift bound.
+The model converter comes from this run's own block runs (model_params).
+Each seed draws the kit's unit mismatch and converts one self-test record of
+the specification's stimulus (two bowed ramps, four hits a code, 0.3 LSB rms
+added noise). The conversion form estimates the INL, the gate passes only
+the segment values that the record resolves, and the trimmed INL is judged
+against the dense-ramp histogram INL of the same converter. The same seeds
+run with one bot8 unit missing, and with alpha stepping by 0.05 LSB.
 """
 
 import math
 import pathlib
 import sys
 
-from frontend import BenchError, signoff_environment
+from frontend import LEVELS_OHM, BenchError, array_weights, signoff_environment
 import model_params
+import shift
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import trim, usersmile_run  # noqa: E402
 from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
+
+SEEDS   = 100
+MISSING = "bot8"    # one unit short is about 0.75 LSB of INL
+
+
+def trial(converter, noise, alpha_pp, seed):
+    """Largest INL before and after the trim for one record, and the segments passed."""
+    record = usersmile_run(converter, 4, noise_lsb=noise, alpha_pp=alpha_pp, shape="step", seed=seed)
+    segments, passed = trim.gate(record.estimate, alpha_pp)
+    return trim.trimmed_error(record.reference), trim.trimmed_error(record.reference, segments), int(passed.sum())
 
 
 def main():
@@ -31,20 +45,39 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 2
     try:
-        params, converter = model_params.model_converter(environment, folder)
+        weights = array_weights(environment, folder)
+        alphas = [shift.run_level(rntc, folder, environment, weights, 1e-5) for rntc in LEVELS_OHM]
+        measured = shift.alpha_spread(alphas)
+        print("* alpha at the five levels: " + " ".join(f"{alpha:.4f}" for alpha in alphas) + " LSB")
+
+        params = model_params.measure(environment, folder, weights)
         noise = math.hypot(ROW_NOISE, params["sample_noise_lsb"])
-        record = usersmile_run(converter, 4, noise_lsb=noise, alpha_pp=ROW_ALPHA_PP, shape="step",
-                               seed=environment["seed"])
-        counts, fitted = trim.search(record.estimate.inl)
-        before = trim.trimmed_error(record.reference, [0] * 10)
-        after = trim.trimmed_error(record.reference, counts)
+        first = environment["seed"]
+        figures = {}
+        for case, missing in (("kit", None), ("missing", MISSING)):
+            for label, alpha_pp in (("measured", measured), ("bound", ROW_ALPHA_PP)):
+                before, after, passed = [], [], []
+                for seed in range(first, first + SEEDS):
+                    converter = model_params.converter(params, seed, missing=missing)
+                    figure = trial(converter, noise, alpha_pp, 1_000_000 + seed)
+                    before.append(figure[0])
+                    after.append(figure[1])
+                    passed.append(figure[2])
+                worse, halved = trim.shares(before, after)
+                figures[case, label] = (worse, halved, before[0], after[0])
+                print(f"* kit matching{'' if missing is None else ', one ' + missing + ' unit missing'}, "
+                      f"alpha step {alpha_pp:.4f} LSB: {100 * worse:.0f} % worse, {100 * halved:.0f} % halved, "
+                      f"mean {sum(passed) / len(passed):.1f} segment values trimmed")
     except (BenchError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print("* trim counts of 1/16 LSB, bot9 to bot0: " + " ".join(f"{count:+d}" for count in counts))
-    print(f"* largest residue against the estimated INL {fitted:.3f} LSB")
-    print(f"before_lsb = {before:.4f}")
-    print(f"after_lsb = {after:.4f}")
+    print(f"alpha_pp_lsb = {measured:.4f}")
+    print(f"worse_share = {figures['kit', 'measured'][0]:.4f}")
+    print(f"halved_share = {figures['missing', 'measured'][1]:.4f}")
+    print(f"worse_share_bound = {figures['kit', 'bound'][0]:.4f}")
+    print(f"halved_share_bound = {figures['missing', 'bound'][1]:.4f}")
+    print(f"before_lsb = {figures['kit', 'measured'][2]:.4f}")
+    print(f"after_lsb = {figures['kit', 'measured'][3]:.4f}")
     return 0
 
 

@@ -10,7 +10,9 @@
 * through a weak keeper.
 
 * ---------------------------------------------------------------- bit slice
-* wn, wp: rail drivers for a settling time constant under 3 ns on the slice's plate
+* wn, wp: rail drivers that settle the slice's plate well inside a trial's
+* 62.5 ns, with a time constant under 3 ns, except the 0.42 um PMOS of bot2
+* to bot0, which slews its plate to VREF in 1.4 to 5 ns (bit slices below)
 .subckt cdac_slice VDDA VSS VREF vin gboost gtb en enb dac pd bot wn=0.42 wp=1 wt=0.42
 xmsw   vin  gboost bot  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ input switch: 3 kOhm, tau 8 ns on the MSB, 1 fF of gate
 xmswp  bot  gtb    vin  VDDA sky130_fd_pr__pfet_01v8 w={wt} l=0.25 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58}  $ starts a plate at VREF as early as one at VSS

@@ -175,3 +175,27 @@ def test_signoff_environment_missing_or_garbled_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
     with pytest.raises(frontend.BenchError):
         frontend.signoff_environment()
+
+
+def ideal_params():
+    weights = {f"bot{bit}": float(2**bit) for bit in range(10)}
+    weights.update(botd=1.0, bots=61.0)
+    return {"weights": weights, "unit_sigma": 0.0, "alpha_leak": 0.0, "offset_lsb": 0.0,
+            "sample_noise_lsb": 0.0, "decision_noise_lsb": 0.0, "residue": 0.0,
+            "sampler_bow": [0.0]}
+
+
+def test_converter_with_a_missing_unit():
+    from model import histogram
+    from model.selftest import reference_inl
+
+    whole = model_params.converter(ideal_params(), 1)
+    short = model_params.converter(ideal_params(), 1, missing="bot8")
+    assert numpy.abs(reference_inl(whole)).max() < 0.01
+    inl = histogram.endpoint(reference_inl(short))
+    assert numpy.abs(inl).max() == pytest.approx(0.75, abs=0.02)
+    assert inl[256] == pytest.approx(-0.75, abs=0.02)
+    assert short.weights[1] == pytest.approx(255 * 1023 / 1022, abs=1e-6)
+    for name in ("bot10", "botd", "8"):
+        with pytest.raises(model_params.BenchError, match="no bit group"):
+            model_params.converter(ideal_params(), 1, missing=name)

@@ -1,67 +1,106 @@
 # ============================================================================
-# test_model_trim.py  known answers for the bit-weight trim search
+# test_model_trim.py  known answers for the segment trim and its gate
 # ============================================================================
 
 import numpy as np
 import pytest
 
-from model import trim
+from model import selftest, trim, usersmile
 from model.converter import WEIGHTS, Converter
-from model.selftest import reference_inl
 
-ERRORS = np.array([0.75, -0.5, 0.25, 0.125, -0.0625, 0.0, 0.0, 0.0, 0.0, 0.0])
-
-
-def planted(errors=ERRORS):
-    return Converter.from_capacitances(WEIGHTS + errors, 61.0)
+NOISE = 0.3
 
 
-def test_fit_recovers_planted_bit_errors():
-    found = trim.fit_bit_errors(reference_inl(planted()))
-    # a common scale of the weights is the end-point line's gain, so compare
-    # the errors less their share of a gain change
-    expected = ERRORS - WEIGHTS * ERRORS.sum() / WEIGHTS.sum()
-    assert found == pytest.approx(expected, abs=0.02)
+def short_bot8(**options):
+    bits = WEIGHTS.astype(float)
+    bits[1] -= 1.0
+    return Converter.from_capacitances(bits, 61.0 * bits.sum() / 1023, **options)
 
 
-def test_search_on_exact_steps_leaves_quantisation_only():
-    reference = reference_inl(planted())
-    counts, residue = trim.search(reference)
-    assert residue < 0.08
-    assert trim.trimmed_error(reference, counts) < 0.08
-    assert trim.trimmed_error(reference, np.zeros(10)) > 0.7
-
-
-def test_a_doubled_trim_is_caught():
-    reference = reference_inl(planted())
-    counts, _ = trim.search(reference)
-    assert trim.trimmed_error(reference, 2 * counts) > 0.6
-    assert trim.trimmed_error(reference, -counts) > 1.4
-
-
-def test_trim_inl_sign_and_endpoints():
-    counts = np.zeros(10)
-    counts[0] = 16                        # bot9 one LSB heavy
-    inl = trim.trim_inl(counts)
-    assert inl[1] == pytest.approx(0.0, abs=1e-12) and inl[1023] == pytest.approx(0.0, abs=1e-12)
-    # the MSB transition moves up by one LSB against the line
-    assert inl[512] - inl[511] == pytest.approx(1.0 - 1.0 / 1022, abs=1e-9)
-
-
-def test_trimmed_error_picks_the_worst_in_both_orders():
-    reference = np.zeros(1024)
-    reference[5], reference[900] = 0.4, -0.9
-    assert trim.trimmed_error(reference, np.zeros(10)) == pytest.approx(0.9, abs=0.01)
-    reference[5], reference[900] = -0.9, 0.4
-    assert trim.trimmed_error(reference, np.zeros(10)) == pytest.approx(0.9, abs=0.01)
-
-
-def test_garbled_inputs_fail():
+# ---------------------------------------------------------------- gate
+def test_noise_threshold_is_bonferroni():
+    assert trim.noise_threshold() == pytest.approx(3.91, abs=0.01)
+    assert trim.noise_threshold(values=1, rate=0.05) == pytest.approx(1.960, abs=0.001)
+    assert trim.noise_threshold(values=27, rate=0.0025) > trim.noise_threshold(values=10, rate=0.0025)
     with pytest.raises(ValueError):
-        trim.fit_bit_errors(np.zeros(1000))
-    bad = np.zeros(1024)
-    bad[7] = np.nan
+        trim.noise_threshold(values=0)
     with pytest.raises(ValueError):
-        trim.fit_bit_errors(bad)
+        trim.noise_threshold(rate=1.5)
+
+
+def test_shift_bound_grows_to_mid_scale_from_both_pinned_ends():
+    bounds = trim.shift_bounds(0.05)
+    assert bounds.shape == (usersmile.SEGMENTS,)
+    assert bounds[0] == 0 and bounds[15] == 0
+    assert bounds[1] == pytest.approx(0.05) and bounds[14] == pytest.approx(0.05)
+    assert bounds[7] == pytest.approx(0.35) and bounds[8] == pytest.approx(0.35)
+    assert np.all(bounds[16:] == pytest.approx(0.05))
+    assert np.all(trim.shift_bounds(0.0) == 0)
     with pytest.raises(ValueError):
-        trim.trim_inl(np.zeros(9))
+        trim.shift_bounds(-0.01)
+
+
+def test_gate_passes_a_resolved_error_and_leaves_noise():
+    converter = short_bot8(noise_lsb=NOISE)
+    run = selftest.usersmile_run(converter, 4, alpha_pp=0.0, shape="constant", seed=3)
+    segments, passed = trim.gate(run.estimate, 0.0)
+    assert passed[:16].sum() >= 8
+    assert np.all(segments[~passed] == 0)
+    assert np.all(segments[passed] == run.estimate.segments[passed])
+
+    clean = selftest.usersmile_run(Converter.ideal(noise_lsb=NOISE), 4, alpha_pp=0.0, shape="constant", seed=3)
+    assert trim.gate(clean.estimate, 0.0)[1].sum() == 0
+
+
+def test_gate_on_noise_alone_lets_the_alpha_tent_through():
+    # An ideal converter whose alpha steps by 0.1 LSB at mid-scale: the tent
+    # in the middle MSB values passes a noise gate, and the shift bound holds it.
+    converter = Converter.ideal(noise_lsb=NOISE)
+    run = selftest.usersmile_run(converter, 32, alpha_pp=0.1, shape="step", seed=5)
+    noise_only = trim.gate(run.estimate, 0.0)
+    with_bound = trim.gate(run.estimate, 0.1)
+    assert noise_only[1][:16].sum() >= 2
+    assert with_bound[1].sum() == 0
+    assert trim.trimmed_error(run.reference, noise_only[0]) > trim.trimmed_error(run.reference) + 0.05
+    assert trim.trimmed_error(run.reference, with_bound[0]) == trim.trimmed_error(run.reference)
+
+
+# ---------------------------------------------------------------- trim
+def test_trim_of_the_exact_segments_removes_the_error():
+    converter = short_bot8()
+    reference = selftest.reference_inl(converter)
+    run = selftest.usersmile_run(converter, 32, noise_lsb=NOISE, alpha_pp=0.0, shape="constant", seed=2)
+    assert trim.trimmed_error(reference) == pytest.approx(0.75, abs=0.02)
+    assert trim.trimmed_error(reference, run.estimate.segments) < 0.1
+    assert trim.trimmed_error(reference, -run.estimate.segments) > 1.4
+
+
+def test_trimmed_error_picks_the_worst_code_in_both_orders():
+    for code, other in ((3, 900), (900, 3)):
+        reference = np.zeros(1024)
+        reference[code], reference[other] = 0.4, -0.25
+        assert trim.trimmed_error(reference) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_correction_needs_32_finite_values():
+    with pytest.raises(ValueError):
+        trim.correction(np.zeros(31))
+    with pytest.raises(ValueError):
+        trim.correction(np.full(32, np.nan))
+
+
+# ---------------------------------------------------------------- statistics
+def test_shares_of_known_trials():
+    before = [0.2, 0.2, 0.8, 0.8]
+    after = [0.25, 0.21, 0.3, 0.5]
+    assert trim.shares(before, after) == (0.25, 0.25)
+    assert trim.shares(after, before) == (0.5, 0.0)
+
+
+def test_shares_of_garbled_trials_fail():
+    with pytest.raises(ValueError):
+        trim.shares([0.1, 0.2], [0.1])
+    with pytest.raises(ValueError):
+        trim.shares([], [])
+    with pytest.raises(ValueError):
+        trim.shares([0.1, np.nan], [0.1, 0.1])
