@@ -37,6 +37,7 @@ FORMS      = {"conversions": "conversion form", "pairs": "pair form"}
 SPACINGS    = (16, 32, 64, 128, 256)
 SWEEP_HITS  = (4, 16, 64)
 SWEEP_SHAPE = ("linear", "step")
+WIDE_ERROR  = 0.5     # LSB, an accepted record this far off is named in the reading
 DNL_LIMIT  = 0.5
 SNDR_LIMIT = 58.0
 
@@ -220,6 +221,15 @@ def knots_page(seeds, jobs, commit):
                       f"| Stimulus | Record | Alpha shape | {header} |\n"
                       f"|---|---|---|{'---|' * len(SPACINGS)}\n" + "\n".join(rows))
     agreement = ", the same" if best == usersmile.KNOT_TRAVEL else ", which is not the sweep's least"
+    wide = sorted({(spacing, name) for result in results for (name, _, _, _, spacing), value in result.items()
+                   if np.isfinite(value) and value > WIDE_ERROR})
+    if wide:
+        misfit = ("Records that the estimator accepted with an error above "
+                  f"{WIDE_ERROR} LSB came from " + ", ".join(f"{spacing} codes on the {name}" for spacing, name in wide)
+                  + ": a spline too stiff for the stimulus can pass its misfit into the segment values, where the "
+                  "residual no longer shows it.")
+    else:
+        misfit = f"No record that the estimator accepted had an error above {WIDE_ERROR} LSB."
     score_text = ", ".join(f"{spacing} codes {'refused a record' if not np.isfinite(score) else f'{score:.2f}'}"
                            for spacing, score in scores.items())
     return f"""# Knot spacing of the conversion form
@@ -239,6 +249,8 @@ Every record is one mismatch sample at the kit's unit sigma of {100 * KIT_SIGMA:
 ## 3. Reading
 
 Summed over the two stimuli that are no polynomial, both records, every hit count and both shapes, the median errors are: {score_text}. The least is at {best} codes of travel between knots. The estimator uses {usersmile.KNOT_TRAVEL:.0f} codes{agreement}.
+
+{misfit}
 """
 
 
