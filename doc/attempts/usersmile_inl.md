@@ -10,17 +10,20 @@ array, the kit's unit mismatch at the run's seed, comparator offset and
 noise, sampler and driver errors), and prints the same figure at 32 hits a
 code beside it.
 
-The following table gives the attempts, each with the run that made its
-figures.
+The row reads the conversion form of the estimator from attempt 4 on; the
+shift bench prints the pair form's figure beside it as
+usersmile_pairs_lsb, which gates nothing. The following table gives the
+attempts, each with the run that made its figures.
 
 | Attempt | Change | 4 hits a code | 32 hits a code | Run |
 |---|---|---|---|---|
 | 1 | Estimator and model as first built; comparator decision noise 0.24 LSB rms (preamplifier .noise integrated over the band) | 0.345 LSB at tt | 0.227 LSB at tt | `signoff sim signoff/ntcsar.toml shift --corner tt`, commit fa76b14 |
 | 2 | Preamplifier band-limited by 25 fF across its outputs, decision noise 0.085 to 0.112 LSB rms, within the architecture's budget of 0.1 | 0.312, 0.297 and 0.311 LSB at tt, ss_cold and ff_hot | 0.244, 0.240 and 0.229 LSB | clean-clone CI run of commit c3dc5bb |
 | 3 | Comparator without noise in the model (decision noise 0), which bounds what any comparator change can give; tt parameters of attempt 2, seeds 1 to 8 | 0.164 to 0.320 LSB, 3 of 8 seeds above 0.3 | | model_params.measure and usersmile_worst on the tt shift run folder of attempt 2 |
+| 4 | Estimator from every conversion (conversion form): one equation a conversion with the stimulus as a cubic B-spline in time, knots 64 codes of travel apart, solved with the pinned segment errors and alpha | 0.241 LSB at tt (pair form on the same record 0.350) | 0.177 LSB at tt | `signoff sim signoff/ntcsar.toml shift --corner tt`, commit 309f39f |
 
-The row is out of reach at four hits a code, as the plan's review found
-(design-review finding D6). With the alpha step of 0.05 LSB, the estimator's
+Attempts 1 to 3 left the row out of reach at four hits a code in the pair
+form, as the plan's review found (design-review finding D6). With the alpha step of 0.05 LSB, the estimator's
 error at 32 hits a code is still 0.23 to 0.24 LSB, because a single alpha
 cannot follow the step and the difference accumulates over the chain of
 shifts that links the segments. At four hits a code the 0.3 LSB rms added
@@ -43,3 +46,22 @@ seed flips, so the single record moves within the spread of the 500-seed
 record (p90 0.422 LSB). These are not attempts on this row. The row stays
 listed in signoff/pending with these figures; the best figure so far is
 0.297 LSB at ss_cold (attempt 2).
+
+Attempt 4 changed the estimator, not the comparator. The pair form sees each
+pair once, through its difference, with twice a conversion's noise, and sees
+the ISB and LSB patterns only through differences 61 codes apart. The
+conversion form gives every conversion its own equation, and the segment
+pattern below the knot spacing is seen in every one. The model's noise
+figure at the worst code fell from 0.330 to 0.222 LSB at 3 sigma, and the
+500-seed record on the same conditions (doc/usersmile-distribution.md, make
+usersmile-distribution on commit fec2bed) puts the median of the worse alpha
+shape at 0.200 LSB against 0.305 LSB for the pair form, with 6.2 % of the
+records above 0.3 LSB against 53.4 %. What remains is mostly the alpha step
+of 0.05 LSB, which neither form can tell from the INL: at 32 hits a code,
+where noise is small, the conversion form still reads a median of 0.162
+LSB. The knot spacing of 64 codes was set before the row was first read,
+from the plan and a trial sweep of 24 seeds in the model (16 to 256 codes,
+the RC charge and the sinusoidal drift on the alternating record, 4 and 64
+hits a code), which was not kept. The recorded sweep of 100 seeds (make
+usersmile-knots, doc/usersmile-knots.md), started on the same commit and
+finished after that first reading, finds its least at 64 codes too.
