@@ -226,8 +226,8 @@ def knots_page(seeds, jobs, commit):
     if wide:
         misfit = ("Records that the estimator accepted with an error above "
                   f"{WIDE_ERROR} LSB came from " + ", ".join(f"{spacing} codes on the {name}" for spacing, name in wide)
-                  + ": a spline too stiff for the stimulus can pass its misfit into the segment values, where the "
-                  "residual no longer shows it.")
+                  + ". The residual check refuses a stimulus that the spline cannot follow at all, but not a "
+                  "spacing that trades part of the stimulus against the segment values.")
     else:
         misfit = f"No record that the estimator accepted had an error above {WIDE_ERROR} LSB."
     score_text = ", ".join(f"{spacing} codes {'refused a record' if not np.isfinite(score) else f'{score:.2f}'}"
