@@ -357,3 +357,84 @@ block on the schematic.
        LVS also flags that 0.2 % size difference; the row is still needed
        where LVS would accept it. Fault layout_msb_to_shift is caught by
        LVS.
+
+4. Review of the corners, layout and model landings
+===================================================
+
+The corners, the drawn array and the model were read as netlists, waveforms
+and records, and the estimator was run on records and stimuli that no test
+of the project used. The following table lists the findings that the
+self-test step covers. R13, R14 and R18 to R20 belong to the step that draws
+the comparator and are not covered by this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R11
+     - R11_CASE
+     - Serious for the figures
+     - R11_FIX
+     - R11_RUN
+   * - R12
+     - The self-test's error (0.31 to 0.35 LSB) was larger than the INL it
+       measures (0.07 to 0.16 LSB at the kit's matching), and the trim
+       searched from it doubled the INL.
+     - Serious
+     - The conversion form of the estimator: one equation a conversion,
+       the stimulus a cubic B-spline in time, solved with the pinned
+       segment errors and alpha. A trim that applies a segment correction
+       only where the record resolves it.
+     - usersmile_inl reads the conversion form: R12_ROW. The pair form's
+       figure is printed beside it (shift.usersmile_pairs_lsb, gates
+       nothing). make usersmile-distribution over 500 seeds: median 0.200
+       LSB and 6.2 % of records above 0.3 LSB in the worse alpha shape at
+       four hits a code, against 0.305 LSB and 53.4 % for the pair form
+       (doc/usersmile-distribution.md, model). Row usersmile_alternating
+       holds the conversion form on the channel's alternating record:
+       R12_ALT. tests/test_model_usersmile.py recovers a planted segmented
+       INL without noise within 0.02 LSB in the conversion form (the pair
+       form's case is a listed miss, marked xfail: without noise its
+       quantisation is not whitened), a sinusoidal drift within the noise
+       bound of the fit's covariance, and refuses a stimulus that jumps.
+   * - R15
+     - R15_CASE
+     - Moderate
+     - R15_FIX
+     - R15_RUN
+   * - R16
+     - R16_CASE
+     - Serious for the margin it claims
+     - R16_FIX
+     - R16_RUN
+   * - R17
+     - A trim gated on noise alone lets the alpha tent through, and 27
+       values at 3 sigma pass pure noise in about 7 % of records.
+     - Serious
+     - A segment value is corrected only where it exceeds 3.91 sigma of the
+       fit's covariance (Bonferroni over the 27 free values at a
+       family-wise rate of 0.25 %) plus the shift bound of its segment,
+       the measured alpha peak to peak times the MSB segments to the
+       nearer pinned end.
+     - Bench trim (100 model converters at tt, alpha stepping by the
+       variation the bench measures on transistors): R17_ROWS.
+       tests/test_model_trim.py shows an alpha step of 0.1 LSB passing a
+       noise-only gate and raising the INL, and held by the shift bound.
+   * - R21
+     - Knots counted in conversions fail on a slow field drift, and a sweep
+       on the cubic ramp cannot choose them.
+     - Serious
+     - Knots every 64 codes of the stimulus's travel, from block means of
+       the codes with a dead band of 2 LSB, and hits counted in pairs on
+       both records.
+     - make usersmile-knots (doc/usersmile-knots.md, model): 16 to 256
+       codes on an RC charge and a sinusoidal drift, both records, 4, 16
+       and 64 hits a code, 100 seeds; the least median error is at 64
+       codes. tests/test_model_usersmile.py gives 16 intervals to 1024
+       codes of travel at 4 and at 64 conversions a code, and two to a
+       drift of 100 codes over 20000 conversions.
