@@ -64,13 +64,13 @@ vrn    rn_probe 0 pwl(0 {rntc_a} {t_swap} {rntc_a} {t_swap+1n} {rntc_b})
 
 * ---------------------------------------------------------------- run
 .control
-save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid ready pd rn_probe vdda xch.vcm xch.top_samp
+save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid ready pd rn_probe vdda xch.vcm xch.top_samp xch.top xch.hold xch.cmp_clk
 tran 2n 14.1u
 
 set wr_singlescale
 set wr_vecnames
 wrdata channel_wave.txt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 shifted valid pd rn_probe vdda
-wrdata channel_nodes.txt xch.vcm xch.top_samp
+wrdata channel_nodes.txt xch.vcm xch.top_samp xch.top xch.hold xch.cmp_clk
 .endc
 
 .end

@@ -130,59 +130,213 @@ def test_no_release_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- first code and vcm
-@pytest.mark.parametrize("bad_first", [True, False])
-def test_first_excess_in_both_orders(tmp_path, bad_first):
-    rntc = 10000.0
-    good = ideal(rntc)
-    codes = [(good + 2, False), (good, False), (good, False)]
-    if not bad_first:
-        codes = [(good, False), (good + 2, False), (good, False)]
-    result = post.evaluate(post.read_wave(write_wave(tmp_path / "w.txt", codes, rntc)))
-    if bad_first:
-        # x = 512 exactly: errors 2.5 then 0.5
-        assert result["first_excess_lsb"] == pytest.approx(2.0, abs=1e-9)
-    else:
-        assert result["first_excess_lsb"] == 0.0
+STEP_V = 1.5e-3
+HOLD_V = 0.9
+CYCLE = 125e-9
 
 
-def test_first_excess_needs_two_codes():
-    with pytest.raises(post.MeasureError):
-        post.first_excess([0.3])
+def valid_edge(index):
+    return FIRST_VALID + 2e-6 * index
 
 
-def write_nodes(path, slope_v_per_s, final, sample_at, step=1e-9, stop=4e-6, garble=None):
-    """vcm ramps at a known slope until the sample and rests at final from 3 us on."""
-    time = np.arange(0.0, stop, step)
-    vcm = np.where(time < 3e-6, final - slope_v_per_s * (3e-6 - time), final)
-    top_samp = np.where((time > 0.1e-6) & (time < sample_at), VDD, 0.0)
+def write_nodes(path, conversions, step_v=STEP_V, kick_v=5e-3, vcm=None, dt=1e-9, garble=None):
+    """Nodes of write_wave's conversions: ten decisions before each valid edge.
+
+    conversions holds (code, x, shifted). During trial j the top plate sits
+    step_v (T_j - x) above hold, less alpha in a shifted one, and the latch
+    adds kick_v while cmp_clk is high. top_samp falls 11 cycles before each
+    valid edge, as the sampling instant does.
+    """
+    stop = valid_edge(len(conversions)) + 0.2e-6
+    time = np.arange(0.0, stop, dt)
+    cmp_clk = np.zeros_like(time)
+    top_samp = np.zeros_like(time)
+    residue = np.zeros_like(time)
+    for index, (code, x, shifted) in enumerate(conversions):
+        edge = valid_edge(index)
+        opened = valid_edge(index - 1) + CYCLE / 2 if index else 0.1e-6
+        top_samp[(time > opened) & (time < edge - 11 * CYCLE)] = VDD
+        for trial, level in enumerate(post.trial_codes(code)):
+            decision = edge - CYCLE / 2 - CYCLE * (post.TRIALS - 1 - trial)
+            during = (time >= decision - CYCLE / 2) & (time < decision + CYCLE / 2)
+            residue[during] = step_v * (level - x - (61 if shifted else 0))
+            latch = (time >= decision) & (time < decision + CYCLE / 2)
+            cmp_clk[latch] = VDD
+            residue[latch] += kick_v
+    hold = np.full_like(time, HOLD_V)
+    vcm_wave = vcm(time) if vcm is not None else hold
+    columns = {"time": time, "xch.vcm": vcm_wave, "xch.top_samp": top_samp,
+               "xch.top": hold + residue, "xch.hold": hold, "xch.cmp_clk": cmp_clk}
     lines = [" ".join(post.NODE_COLUMNS)]
-    lines += [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(time, vcm, top_samp)]
+    lines += [" ".join(f"{columns[name][row]:.9e}" for name in post.NODE_COLUMNS) for row in range(len(time))]
     if garble is not None:
         lines = garble(lines)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_vcm_at_first_sample_known_answer(tmp_path):
-    # 0.3 mV/ns rising, sampled 1 us before it stops: 300 mV low
-    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6), post.NODE_COLUMNS)
-    distance, slope = post.vcm_at_first_sample(nodes, release=0.05e-6)
-    assert distance == pytest.approx(-300.0, abs=0.5)
-    assert slope == pytest.approx(300.0, rel=1e-3)
-    falling = post.read_wave(write_nodes(tmp_path / "f.txt", -0.05e6, 0.9, 2.5e-6), post.NODE_COLUMNS)
-    distance, slope = post.vcm_at_first_sample(falling, release=0.05e-6)
-    assert distance == pytest.approx(25.0, abs=0.5)
-    assert slope == pytest.approx(-50.0, rel=1e-3)
+def first_figures(tmp_path, conversions, rntc=10000.0, **options):
+    codes = [(code, shifted) for code, _, shifted in conversions]
+    result = post.evaluate(post.read_wave(write_wave(tmp_path / "w.txt", codes, rntc)))
+    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", conversions, **options), post.NODE_COLUMNS)
+    return post.evaluate_first(result, nodes)
 
 
-def test_vcm_needs_a_sample_after_release(tmp_path):
-    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6), post.NODE_COLUMNS)
+def test_trial_codes_known_answer():
+    assert post.trial_codes(641) == [512, 768, 640, 704, 672, 656, 648, 644, 642, 641]
+    assert post.trial_codes(0) == [512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
+
+
+def test_input_estimate_known_answer():
+    code, x = 640, 640.3
+    residues = [STEP_V * (level - x) for level in post.trial_codes(code)]
+    value, step = post.input_estimate(code, residues)
+    assert value == pytest.approx(x, abs=1e-9)
+    assert step == pytest.approx(STEP_V, rel=1e-9)
+
+
+def test_step_comes_from_the_run():
+    # the same input read at twice the step: same estimate, twice the step
+    code, x = 641, 641.8
+    single = post.input_estimate(code, [STEP_V * (level - x) for level in post.trial_codes(code)])
+    double = post.input_estimate(code, [2 * STEP_V * (level - x) for level in post.trial_codes(code)])
+    assert double[0] == pytest.approx(single[0], abs=1e-9)
+    assert double[1] == pytest.approx(2 * single[1], rel=1e-9)
+    # the last residue alone at twice its size moves the estimate by about 0.8 LSB
+    residues = [STEP_V * (level - x) for level in post.trial_codes(code)]
+    residues[-1] *= 2
+    assert post.input_estimate(code, residues)[0] - x > 0.6
+
+
+def test_swapped_top_and_hold_fail():
+    code, x = 512, 512.6
+    residues = [-STEP_V * (level - x) for level in post.trial_codes(code)]
     with pytest.raises(post.MeasureError):
-        post.vcm_at_first_sample(nodes, release=2.5e-6)
+        post.input_estimate(code, residues)
+
+
+def test_input_estimate_needs_ten_finite_residues():
+    residues = [STEP_V * (level - 100.5) for level in post.trial_codes(100)]
+    with pytest.raises(post.MeasureError):
+        post.input_estimate(100, residues[1:])
+    residues[-1] = float("nan")
+    with pytest.raises(post.MeasureError):
+        post.input_estimate(100, residues)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_excess_known_answer_from_waveforms(tmp_path, sign):
+    # 0.3 LSB apart within one code, which the codes alone cannot show
+    x = 512.4
+    first = x + sign * 0.3
+    figures = first_figures(tmp_path, [(512, first, False), (512, x, True), (512, x, False)])
+    assert figures["first_excess_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["estimates"][0][0] == pytest.approx(first, abs=1e-3)
+    assert figures["estimates"][1][0] == pytest.approx(x + 61, abs=1e-3)
+    assert figures["estimates"][0][1] == pytest.approx(STEP_V, rel=1e-3)
+
+
+def test_residue_is_read_before_the_decision(tmp_path):
+    # a latch kick of 20 LSB while cmp_clk is high must not enter the estimate
+    conversions = [(300, 300.25, False), (361, 300.5, True), (300, 300.75, False)]
+    figures = first_figures(tmp_path, conversions, kick_v=20 * STEP_V)
+    assert figures["first_excess_lsb"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst_last", [True, False])
+def test_first_excess_worst_later_plain_in_both_orders(worst_last):
+    later = [100.1, 99.8] if worst_last else [99.8, 100.1]
+    inputs = [100.2, 161.0, later[0], 161.1, later[1]]
+    shifted = [False, True, False, True, False]
+    assert post.first_excess(inputs, shifted, [1.0] * 5) == pytest.approx(0.4, abs=1e-12)
+
+
+def test_first_excess_compares_plain_with_plain():
+    # the shifted code's estimate sits 61 above and must be left out
+    assert post.first_excess([100.2, 161.2, 100.0], [False, True, False], [1.0] * 3) == pytest.approx(0.2)
+    with pytest.raises(post.MeasureError):
+        post.first_excess([100.2, 161.2], [False, True], [1.0] * 2)
+    with pytest.raises(post.MeasureError):
+        post.first_excess([161.2, 100.2, 161.0], [True, False, True], [1.0] * 3)
+
+
+def test_first_excess_needs_the_same_input():
+    with pytest.raises(post.MeasureError):
+        post.first_excess([100.2, 161.2, 100.0], [False, True, False], [10000.0, 10000.0, 80910.0])
+
+
+def test_first_excess_needs_two_codes():
+    with pytest.raises(post.MeasureError):
+        post.first_excess([0.3], [False], [1.0])
+
+
+def test_missing_decision_fails(tmp_path):
+    conversions = [(512, 512.5, False), (573, 512.5, True), (512, 512.5, False)]
+    codes = [(code, shifted) for code, _, shifted in conversions]
+    result = post.evaluate(post.read_wave(write_wave(tmp_path / "w.txt", codes)))
+    nodes = post.read_wave(write_nodes(tmp_path / "n.txt", conversions), post.NODE_COLUMNS)
+    second = (nodes["time"] > valid_edge(1) - 0.25e-6) & (nodes["time"] < valid_edge(1) - 0.1e-6)
+    nodes["xch.cmp_clk"][second] = 0.0
+    with pytest.raises(post.MeasureError):
+        post.evaluate_first(result, nodes)
+
+
+def test_nodes_file_without_hold_fails(tmp_path):
+    path = write_nodes(tmp_path / "n.txt", [(512, 512.5, False), (512, 512.5, False)],
+                       garble=lambda lines: [lines[0].replace("xch.hold", "xch.other")] + lines[1:])
+    with pytest.raises(post.MeasureError):
+        post.read_wave(path, post.NODE_COLUMNS)
+    write_wave(tmp_path / "channel_wave.txt", [(512, False), (512, False)])
+    (tmp_path / "channel_nodes.txt").write_text(path.read_text())
+    assert post.main(["channel_post", str(tmp_path)]) == 1
+
+
+def test_main_prints_the_unquantised_excess(tmp_path, capsys):
+    conversions = [(512, 512.9, False), (573, 512.6, True), (512, 512.6, False)]
+    write_wave(tmp_path / "channel_wave.txt", [(code, shifted) for code, _, shifted in conversions])
+    write_nodes(tmp_path / "channel_nodes.txt", conversions)
+    assert post.main(["channel_post", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["first_excess_lsb"]) == pytest.approx(0.3, abs=2e-3)
+
+
+def vcm_ramp(slope_v_per_s, final, settle=4e-6):
+    return lambda time: np.where(time < settle, final - slope_v_per_s * (settle - time), final)
+
+
+def vcm_nodes(tmp_path, slope_v_per_s, final, settle=4e-6):
+    conversions = [(512, 512.5, False), (573, 512.5, True), (512, 512.5, False)]
+    path = write_nodes(tmp_path / "n.txt", conversions, vcm=vcm_ramp(slope_v_per_s, final, settle))
+    return post.read_wave(path, post.NODE_COLUMNS)
+
+
+def test_vcm_at_first_sample_known_answer(tmp_path):
+    # first sample at 1.625 us: rising 0.1 mV/ns until 4 us, so 237.5 mV low
+    first = valid_edge(0) - 11 * CYCLE
+    distance, slope = post.vcm_at_first_sample(vcm_nodes(tmp_path, 0.1e6, 0.9), release=RELEASE)
+    assert distance == pytest.approx(-0.1e6 * (4e-6 - first) * 1e3, abs=0.1)
+    assert slope == pytest.approx(100.0, rel=1e-3)
+    distance, slope = post.vcm_at_first_sample(vcm_nodes(tmp_path, -0.02e6, 0.9), release=RELEASE)
+    assert distance == pytest.approx(0.02e6 * (4e-6 - first) * 1e3, abs=0.1)
+    assert slope == pytest.approx(-20.0, rel=1e-3)
+
+
+def test_vcm_is_taken_against_the_last_sample(tmp_path):
+    # still moving at the last sample: the distance counts only up to it
+    last = valid_edge(2) - 11 * CYCLE
+    first = valid_edge(0) - 11 * CYCLE
+    distance, _ = post.vcm_at_first_sample(vcm_nodes(tmp_path, 0.01e6, 0.9, settle=8e-6), release=RELEASE)
+    assert distance == pytest.approx(-0.01e6 * (last - first) * 1e3, abs=0.05)
+
+
+def test_vcm_needs_two_samples_after_release(tmp_path):
+    nodes = vcm_nodes(tmp_path, 0.1e6, 0.9)
+    with pytest.raises(post.MeasureError):
+        post.vcm_at_first_sample(nodes, release=valid_edge(1))
 
 
 def test_vcm_file_missing_column_fails(tmp_path):
-    path = write_nodes(tmp_path / "n.txt", 0.3e6, 0.9, 2e-6,
+    path = write_nodes(tmp_path / "n.txt", [(512, 512.5, False), (512, 512.5, False)],
                        garble=lambda lines: [lines[0].replace("xch.vcm", "xch.other")] + lines[1:])
     with pytest.raises(post.MeasureError):
         post.read_wave(path, post.NODE_COLUMNS)
@@ -201,7 +355,6 @@ def test_last_release_counts_from_the_second_wake(tmp_path):
         post.evaluate(wave)
     result = post.evaluate(wave, last_release=True)
     assert result["error_lsb"] <= 0.5
-    assert result["first_excess_lsb"] == 0.0
 
 
 def test_rntc_is_read_at_each_code(tmp_path):
