@@ -25,14 +25,14 @@ vpd    pd     0      0
 xbias  vdda   0      pd     nbias   bias
 vfast  fasts  0      pwl(0 {vdda} 1u {vdda} {1u+tr} 0)
 rfast  fasts  fast   1k
-xvcm   vdda   0      pd     fast    vcm     vcm
+xvcm   vdda   0      pd     fast    vcm     vboot  vcm
 
 * ---------------------------------------------------------------- top switch and hold
 vsamp  samps  0      pwl(0 {vdda} {ts1} {vdda} {ts1+tr} 0
 +                        {ts1+3.5*per} 0 {ts1+3.5*per+tr} {vdda} {ts2} {vdda} {ts2+tr} 0)
 rsamp  samps  sampi  1k
 xbsamp vdda   0      sampi  samp    ctrl_buf
-xtopsw vdda   0      vcm    top     hold    samp   topsw
+xtopsw vdda   0      vcm    vboot   top     hold   samp   topsw
 
 * ---------------------------------------------------------------- array stand-in
 * 400 Ohm gives the drivers' 2.4 ns on the array.

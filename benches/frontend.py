@@ -129,11 +129,11 @@ def block_lines():
     return [
         "* blocks",
         "xbias vdda 0 pd nbias bias",
-        "xvcm vdda 0 pd fast vcm vcm",
+        "xvcm vdda 0 pd fast vcm vboot vcm",
         "xboot vdda 0 vin track gboost bootstrap",
         f"xdrv vdda 0 vref vin gboost track drv_en {bits} shift_dn pd {plates} botd bots cdac_drivers",
         f"xarray top {plates} botd bots cdac_array",
-        "xtopsw vdda 0 vcm top hold top_samp topsw",
+        "xtopsw vdda 0 vcm vboot top hold top_samp topsw",
         "xpre vdda 0 pd nbias top hold outp outn preamp",
         "cw_top top 0 30f",
         "cw_hold hold 0 30f",

@@ -30,13 +30,13 @@ vpd    pd     0      0
 xbias  vdda   0      pd     nbias   bias
 vfast  fasts  0      pwl(0 {vdda} 1u {vdda} {1u+tr} 0)
 rfast  fasts  fast   1k
-xvcm   vdda   0      pd     fast    vcm     vcm
+xvcm   vdda   0      pd     fast    vcm     vboot  vcm
 
 * ---------------------------------------------------------------- top switch and hold
 vsamp  samps  0      pwl(0 {vdda} {ts} {vdda} {ts+tr} 0)
 rsamp  samps  sampi  1k
 xbsamp vdda   0      sampi  samp    ctrl_buf
-xtopsw vdda   0      vcm    top     hold    samp   topsw
+xtopsw vdda   0      vcm    vboot   top     hold   samp   topsw
 
 * ---------------------------------------------------------------- array stand-in and ramp
 xcdac  top    bot    sky130_fd_pr__cap_mim_m3_1 w=54.2 l=54.2

@@ -15,7 +15,7 @@ vdd    vdda  0     {vdda}
 vpd    pd    0     0
 vfast  fasts 0     pwl(0 {vdda} 0.6u {vdda} 0.601u 0)
 rfast  fasts fast  1k
-xvcm   vdda  0     pd fast vcm  vcm
+xvcm   vdda  0     pd fast vcm  vboot vcm
 
 * ---------------------------------------------------------------- top_samp
 * High while vcm settles, low from 1 us on.
@@ -24,13 +24,13 @@ rsamp  samps sampi 1k
 xbsamp vdda  0     sampi samp ctrl_buf
 
 * ---------------------------------------------------------------- top plate above vcm
-xhi    vdda  0     vcm tophi holdhi samp topsw
+xhi    vdda  0     vcm vboot tophi holdhi samp topsw
 xchi   tophi farhi sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 rhi    farhi srchi 1k
 vhi    srchi 0     pwl(0 0 1.5u 0 1.6u {vstep})
 
 * ---------------------------------------------------------------- top plate below vcm
-xlo    vdda  0     vcm toplo holdlo samp topsw
+xlo    vdda  0     vcm vboot toplo holdlo samp topsw
 xclo   toplo farlo sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 rlo    farlo srclo 1k
 vlo    srclo 0     pwl(0 0 1.5u 0 1.6u {-vstep})

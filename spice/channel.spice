@@ -62,7 +62,7 @@ xbfast  VDDA VSS fast_l     fast     ctrl_buf
 
 * ---------------------------------------------------------------- bias and common mode
 xbias   VDDA VSS pd_a nbias bias
-xvcm    VDDA VSS pd_a fast vcm vcm
+xvcm    VDDA VSS pd_a fast vcm vboot vcm
 
 * ---------------------------------------------------------------- sampler and DAC
 xboot   VDDA VSS VIN track gboost bootstrap
@@ -72,7 +72,7 @@ xdrv    VDDA VSS VREF VIN gboost track drv_en
 xarray  top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd bots cdac_array
 
 * ---------------------------------------------------------------- comparator
-xtopsw  VDDA VSS vcm top hold top_samp topsw
+xtopsw  VDDA VSS vcm vboot top hold top_samp topsw
 xpre    VDDA VSS pd_a nbias top hold outp outn preamp
 xlatch  VDDA VSS cmp_clk outp outn cmp_out latch
 
@@ -81,6 +81,7 @@ xlatch  VDDA VSS cmp_clk outp outn cmp_out latch
 cw_top    top    VSS 30f
 cw_hold   hold   VSS 30f
 cw_vcm    vcm    VSS 50f
+cw_vboot  vboot  VSS 50f
 cw_gboost gboost VSS 5f
 cw_vin    VIN    VSS 100f
 

@@ -10,7 +10,7 @@
 
 * The n-wells of the boost PMOS sit on boost, the highest node of the cell.
 
-.subckt topsw VDDA VSS vcm top hold top_samp
+.subckt topsw VDDA VSS vcm vboot top hold top_samp
 
 * ---------------------------------------------------------------- top_samp inverter
 xmin   sampb top_samp VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.65 l=0.5  ad=0.19 as=0.19 pd=1.88 ps=1.88   $ L = 0.5 um: an L = 0.15 um pair leaks 0.2 uA at ff_hot
@@ -27,13 +27,15 @@ xmpre  VDDA  gate boost boost sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0
 * its gate with its source at VSS.
 xmbot  base  sampb VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42          $ base to VSS in about 5 ns
 
-* ---------------------------------------------------------------- base to vcm
-* xmtn is driven from gate, so that base rises only after boost has reached
-* gate. With top_samp held high from power-up there is no closing edge, and
-* base could float near 0.6 VDDA and keep xmon off for good. xmbl gives base
-* a path to vcm then, 50 times slower than xmon on gate.
-xmtn   vcm   gate     base VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ feeds base while xmon charges gate
-xmbl   vcm   top_samp base VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---------------------------------------------------------------- base to vboot
+* Base is charged from vboot, a divider of the vcm cell kept for it, so that
+* the charge of each closing is not taken from vcm. xmtn is driven from gate,
+* so that base rises only after boost has reached gate. With top_samp held
+* high from power-up there is no closing edge, and base could float near
+* 0.6 VDDA and keep xmon off for good. xmbl gives base a path to vboot then,
+* 50 times slower than xmon on gate.
+xmtn   vboot gate     base VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ feeds base while xmon charges gate
+xmbl   vboot top_samp base VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- boost to gate
 xmon   gate  pgate    boost boost sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 0.5 ns on gate, slow enough for xmtn to hold base
