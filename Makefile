@@ -9,7 +9,7 @@ CONFIG  := signoff/ntcsar.toml
 CELLS   := bias vcm bootstrap cdac_drivers cdac_array topsw preamp latch ctrl_buf
 NETLIST := $(foreach cell,$(CELLS),spice/$(cell).spice)
 
-.PHONY: all build stress test unit signoff pending demo tables datasheet-plots flow alpha-known offset300 crossings clean
+.PHONY: all build stress test unit signoff pending demo tables datasheet-plots flow alpha-known offset300 crossings bootstrap-temp clean
 
 all: build
 
@@ -105,6 +105,8 @@ CROSS_BENCHES := bias bias_loop comparator topsw_leak logic_smoke channel
 
 crossings: build
 	@mkdir -p $(CROSS)
+	@touch doc/crossings.md
+	awk '/^## Bootstrap resistor at temperature/ { keep = 1 } keep' doc/crossings.md > $(CROSS)/kept.md
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	    at=""; [ $$bench = channel ] && at="--at rntc=526.3,80910"; \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner $$at -j 2 \
@@ -120,7 +122,32 @@ crossings: build
 	      table=$(CROSS)/$${bench}_$$corner/spec/table.md; \
 	      if [ -f $$table ]; then tail -n +3 $$table; \
 	      else echo "| $$bench | | | | $$corner | | | no result, the run failed |"; fi; \
-	  done; done; } > doc/crossings.md
+	  done; done; \
+	  if [ -s $(CROSS)/kept.md ]; then echo; cat $(CROSS)/kept.md; fi; } > doc/crossings.md
+
+# gboost's ramp, the first tracking after wake-up and the stress at ss_cold
+# and ff_hot, with the bootstrap's res_xhigh_po sections at the kit's
+# temperature coefficient and as ngspice runs them. Its section follows the
+# table of doc/crossings.md. A missed row is recorded too, so the runs' exit
+# status is not used; the record fails on any missing figure.
+TEMP          := build/bootstrap-temp
+TEMP_CORNERS  := ss_cold ff_hot
+
+bootstrap-temp: build
+	@mkdir -p $(TEMP)
+	for corner in $(TEMP_CORNERS); do \
+	    $(PYTHON) benches/bootstrap_temp.py $$corner $(TEMP)/netlist_$$corner > $(TEMP)/$$corner.factor || exit 1; \
+	    for netlist in kit scaled; do \
+	        folder=spice; [ $$netlist = scaled ] && folder=$(TEMP)/netlist_$$corner; \
+	        for bench in poweron channel wake_far; do \
+	            at=""; [ $$bench = channel ] && at="--at rntc=526.3,10000,80910"; \
+	            [ $$bench = wake_far ] && at="--at far=5,89"; \
+	            $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at -j 2 -D bootstrap=$$folder \
+	                --out $(TEMP)/$${bench}_$${corner}_$$netlist > $(TEMP)/$${bench}_$${corner}_$$netlist.log 2>&1; \
+	        done; \
+	    done; \
+	done
+	$(PYTHON) benches/bootstrap_temp_record.py doc/crossings.md $$(git rev-parse --short HEAD) $(TEMP)
 
 clean:
 	rm -rf build

@@ -10,9 +10,9 @@ gate, source and drain of every MOSFET below a top instance.
 
 writes OUT_PREFIX.save (a control block saving every node that is needed,
 to be included ahead of the deck's own control block) and OUT_PREFIX.ctl (a
-control block that prints "stress_v = ..." and the worst device, to be
-included after it). Ports not named by --connect keep
-their own names.
+control block that prints "stress_v = ..." and the worst device with the
+instant of its peak, to be included after it). Ports not named by --connect
+keep their own names.
 """
 
 import argparse
@@ -114,10 +114,16 @@ def control_lines(devices):
                 f"let stress_pair = vecmax(abs({difference(first, second)}))",
                 "if stress_pair > stress_v",
                 "  let stress_v = stress_pair",
+                f"  let stress_wave = abs({difference(first, second)})",
                 f"  set stress_device = {path}:{label}",
                 "end",
             ]
-    lines += ['echo "stress_v = $&stress_v"', 'echo "* worst device pair $stress_device"', ".endc"]
+    lines += [
+        'echo "stress_v = $&stress_v"',
+        "meas tran stress_at max_at stress_wave",
+        'echo "* worst device pair $stress_device at $&stress_at s"',
+        ".endc",
+    ]
     return lines
 
 

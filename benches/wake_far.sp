@@ -8,46 +8,59 @@ ntcsar channel: wake-up at the far end of the range from the kept code
 .param far=5
 .param rntc_a={far < 50 ? 80910 : 526.3}
 .param rntc_b={far < 50 ? 526.3 : 80910}
-.param t_release=250n
-.param t_pd=1.0u
+.param t_ramp=500n
+.param t_release={t_ramp+250n}
+.param t_pd={t_release+750n}
 .param t_swap=6.0u
 .param t_wake=6.5u
 
+* ---------------------------------------------------------------- start
+* The run starts from 0 V and ramps the supplies in t_ramp with RST_N low,
+* as the channel bench does and for the same reason. The release and the
+* PD request move with the ramp. The channel is asleep 0.25 us before the
+* sensor changes at t_swap, and the far wake-up keeps its time.
+vstart start  0 pwl(0 1 {t_ramp+150n} 1 {t_ramp+151n} 0)
+.model start_switch sw vt=0.5 vh=0.1 ron=1e-3 roff=1e12
+
 * ---------------------------------------------------------------- supplies and reference
-vdda   vdda   0 {vdd}
-vddd   vddd   0 {vdd}
-vrefs  vref_s 0 {vref}
+vdda   vdda   0 pwl(0 0 {t_ramp} {vdd})
+vddd   vddd   0 pwl(0 0 {t_ramp} {vdd})
+vrefs  vref_s 0 pwl(0 0 {t_ramp} {vref})
 rref   vref_s vref_b 1
+sref   vref_s vref_b start 0 start_switch
 cref   vref_b 0 1u
 viref  vref_b vref_pin 0
 
 * ---------------------------------------------------------------- sensor
 * The NTC changes from rntc_a to rntc_b while the channel sleeps. The 10 nF
-* node is then brought to the new ratio through 1 Ohm for 300 ns, standing in
-* for a divider that had long to settle; all of it is outside the channel.
+* node is brought to its ratio through 1 Ohm during the ramp and for 300 ns
+* after the change, standing in for a divider that had long to settle; all
+* of it is outside the channel.
 rbias  vref_b vin {10000}
 rntca  vin    na  {rntc_a}
 rntcb  vin    nb  {rntc_b}
 sa     na     0   sela 0 sensor_switch
 sb     nb     0   selb 0 sensor_switch
 cntc   vin    0   10n
-vpre   vpre   0   {vref*rntc_b/(rntc_b+10000)}
+bpre   vpre   0   v=v(vref_b)*(time < {t_swap} ? {rntc_a/(rntc_a+10000)} : {rntc_b/(rntc_b+10000)})
 rpre   vpre   npre 1
 spre   npre   vin selp 0 sensor_switch
 vsela  sela   0   pwl(0 1 {t_swap} 1 {t_swap+1n} 0)
 vselb  selb   0   pwl(0 0 {t_swap} 0 {t_swap+1n} 1)
-vselp  selp   0   pwl(0 0 {t_swap} 0 {t_swap+1n} 1 {t_swap+300n} 1 {t_swap+301n} 0)
+vselp  selp   0   pwl(0 1 {t_ramp+150n} 1 {t_ramp+151n} 0 {t_swap} 0 {t_swap+1n} 1 {t_swap+300n} 1 {t_swap+301n} 0)
 .model sensor_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
-.ic v(vin)={vref*rntc_a/(rntc_a+10000)}
 
 * ---------------------------------------------------------------- control pins
 * PD is requested during the first conversion, so that its code is kept.
-* The clock runs throughout.
-vclk   clk_s   0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-* RST_N spans two clock cycles, so that the logic is cleared before its release
-vrst   rst_s   0 pwl(0 0 200n 0 201n {vdd})
-vpd    pd_s    0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0 {t_pd} 0 {t_pd+1n} {vdd} {t_wake} {vdd} {t_wake+1n} 0)
-vshift shift_s 0 {vdd}
+* The clock runs throughout. The pins are driven by logic on VDDD, and RST_N
+* is released 200 ns after the ramp, as in the channel bench.
+vclkp  clk_p   0 pulse(0 1 0 1n 1n 61.5n 125n)
+vrstp  rst_p   0 pwl(0 0 {t_ramp+200n} 0 {t_ramp+201n} 1)
+vpdp   pd_p    0 pwl(0 1 {t_release} 1 {t_release+1n} 0 {t_pd} 0 {t_pd+1n} 1 {t_wake} 1 {t_wake+1n} 0)
+bclk   clk_s   0 v=v(clk_p)*v(vddd)
+brst   rst_s   0 v=v(rst_p)*v(vddd)
+bpd    pd_s    0 v=v(pd_p)*v(vddd)
+bshift shift_s 0 v=v(vddd)
 rclk   clk_s   clk   100
 rrst   rst_s   rst   1k
 rpd    pd_s    pd    1k
