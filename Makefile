@@ -139,9 +139,10 @@ bootstrap-temp: build
 	    $(PYTHON) benches/bootstrap_temp.py $$corner $(TEMP)/netlist_$$corner > $(TEMP)/$$corner.factor || exit 1; \
 	    for netlist in kit scaled; do \
 	        folder=spice; [ $$netlist = scaled ] && folder=$(TEMP)/netlist_$$corner; \
-	        for bench in poweron channel wake_far; do \
+	        for bench in poweron channel wake_far powerdown; do \
 	            at=""; [ $$bench = channel ] && at="--at rntc=526.3,10000,80910"; \
 	            [ $$bench = wake_far ] && at="--at far=5,89"; \
+	            [ $$bench = powerdown ] && at="--at rntc=80910,10000000 --at entry=0"; \
 	            $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at -j 2 -D bootstrap=$$folder \
 	                --out $(TEMP)/$${bench}_$${corner}_$$netlist > $(TEMP)/$${bench}_$${corner}_$$netlist.log 2>&1; \
 	        done; \

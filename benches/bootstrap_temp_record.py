@@ -27,6 +27,7 @@ BENCHES = {
     "poweron": ["gboost_ns", "stress_v", "top_min_v"],
     "channel": ["stress_v", "first_excess_lsb", "wake_us", "error_lsb"],
     "wake_far": ["first_excess_lsb", "wake_us"],
+    "powerdown": ["gboost_ns", "stress_v", "top_min_v"],
 }
 
 

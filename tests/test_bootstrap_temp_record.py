@@ -13,7 +13,7 @@ record = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(record)
 
 CASES = {"poweron": ["ss_cold"], "channel": ["ss_cold_rntc_526.3", "ss_cold_rntc_80910.0"],
-         "wake_far": ["ss_cold_far_5.0"]}
+         "wake_far": ["ss_cold_far_5.0"], "powerdown": ["ss_cold_entry_0.0_rntc_80910.0"]}
 
 
 def make_runs(root, scaled_gboost=60.0, drop=None, extra_case=False):
