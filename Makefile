@@ -144,7 +144,7 @@ bootstrap-temp: build
 	            [ $$bench = wake_far ] && at="--at far=5,89"; \
 	            [ $$bench = powerdown ] && at="--at rntc=80910,10000000 --at entry=0"; \
 	            $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at -j 2 -D bootstrap=$$folder \
-	                --out $(TEMP)/$${bench}_$${corner}_$$netlist > $(TEMP)/$${bench}_$${corner}_$$netlist.log 2>&1; \
+	                --out $(TEMP)/$${bench}_$${corner}_$$netlist > $(TEMP)/$${bench}_$${corner}_$$netlist.log 2>&1 || true; \
 	        done; \
 	    done; \
 	done

@@ -97,10 +97,26 @@ RST_N turns the input switches off at once and clears DATA, SHIFTED and
 VALID. A conversion in progress then takes the ordered entry of section 3.2,
 after which the logic is cleared and the next wake-up pre-loads mid-scale.
 This takes at most 16 cycles, so RST_N must be held low for 16 cycles with
-CLK running. The testbenches start the logic from unknown flops, which the
-logic clears at its first falling clock edge, and hold RST_N for 200 ns.
+CLK running.
 
-3.4 Self-test
+3.4 Power-on
+------------
+
+VDDA, VDDD and VREF may ramp together from 0 V with RST_N low and CLK
+running, and RST_N is then held low for 16 cycles once the supplies are in
+range. The plate drivers' PMOS have their sources on VREF and their n-wells on
+VDDA, so VREF must not rise above VDDA while the supplies ramp. The logic's
+flops come up at random and are cleared by the reset of section 3.3.
+
+The power-on testbench ramps the supplies in 2 us, holds RST_N for 16
+cycles, releases PD and runs to the first code, with the divider still far
+from its ratio. Every other testbench starts from 0 V as well, ramps the
+supplies in 0.5 us with RST_N low and releases RST_N 200 ns after the ramp,
+with the reference and the divider held at their settled levels by the
+bench. The co-simulated logic starts from unknown flops, which it clears at
+its first falling clock edge.
+
+3.5 Self-test
 -------------
 
 With SHIFT_EN high the channel alternates plain and shifted conversions. A
@@ -183,15 +199,17 @@ Power at 8 MHz, typical library             84.6 uW           flow's power repor
 The logic power is OpenROAD's estimate at the flow's default switching
 activity, not a simulation of the conversion sequence.
 
-Three rows of the project's own are missed at ff_hot and met at tt and
+Four rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
 source and drain. The worst device reaches 1.97 V at tt and 1.92 V at
 ss_cold while converting, 1.97 and 1.82 V during a power-down entry at full
-scale, and the same for a reset entry. At ff_hot VDDA itself is 1.98 V, so
-any node that overshoots a rail passes the limit: 2.26 and 2.31 V, set by
-the first nanoseconds of each run, where the plates leave the operating
-point's levels, and 2.17 to 2.18 V in operation
-(doc/attempts/device_stress.md).
+scale, the same for a reset entry, and 1.95 and 1.94 V from a 2 us supply
+ramp with RST_N low to the first code. At ff_hot VDDA itself is 1.98 V, so
+any node that overshoots a rail passes the limit: 2.17 to 2.20 V, every
+peak in operation (doc/attempts/device_stress.md). These figures come from
+signoff sim runs of commit e4e106b, in which every testbench starts from
+0 V as section 3.4 describes. The top plate stays above -0.02 V through the
+power-on.
 
 5. Figure of merit
 ==================
@@ -210,8 +228,8 @@ corner.
 
 .. image:: conversion_error.png
 
-Figure 2 gives vcm and the codes after PD is released at 0.25 us, at tt and
-50 percent.
+Figure 2 gives vcm and the codes after the supply ramp of 0.5 us and PD's
+release at 0.75 us, at tt and 50 percent.
 
 .. image:: wakeup.png
 

@@ -95,7 +95,7 @@ def wakeup(run, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=110, sharex=True)
     top.plot(nodes[:, 0] * 1e6, nodes[:, 1], linewidth=0.8)
     top.set_ylabel("vcm, V")
-    top.set_title("Wake-up at tt, 50 percent, PD released at 0.25 us (channel bench)", fontsize=9)
+    top.set_title("Wake-up at tt, 50 percent, PD released at 0.75 us (channel bench)", fontsize=9)
     for kind, marker in (("plain", "o"), ("shifted", "s")):
         picked = [(time, code) for time, code, what in codes if what == kind]
         bottom.plot([time for time, _ in picked], [code for _, code in picked], marker, label=kind)

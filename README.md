@@ -149,10 +149,12 @@ The following table gives the project's own rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| device_stress, any two of gate, source, drain | 1.98 V | 2.26 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.92 V) |
-| powerdown_stress | 1.98 V | 2.31 V | ff_hot, full scale | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V) |
-| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.26 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V) |
+| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.92 V), runs of commit e4e106b |
+| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V), runs of commit e4e106b |
+| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V), runs of commit e4e106b |
+| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.94 V), runs of commit e4e106b |
 | powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC | met |
+| poweron_top_min | -0.1 V | -0.016 V | ff_hot | schematic, extracted DAC | met, runs of commit e4e106b |
 | first_code, first code's error beyond the later codes' | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
 | wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
 | wake_far_first | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
@@ -177,8 +179,11 @@ predicts (median 0.305 LSB in the worse alpha shape, doc/usersmile-distribution.
 and at 32 hits a code it is 0.23 to 0.24 LSB. The trim searched from one
 four-hit record doubles the INL of a converter whose own INL is 0.16 LSB,
 because the estimate's error is larger than the errors it is meant to trim.
-The stress rows are met at tt, by 14 mV, and at ss_cold, and missed at
-ff_hot, where VDDA is the limit itself (doc/attempts/device_stress.md). Every open item is in signoff/pending, and
+The stress rows are met at tt, by 12 mV, and at ss_cold, and missed at
+ff_hot, where VDDA is the limit itself (doc/attempts/device_stress.md). Since
+commit e4e106b every channel bench starts from 0 V and ramps its supplies
+with RST_N low, so the figures at ff_hot are those of operation rather than
+of a start from an operating point. Every open item is in signoff/pending, and
 the 64-unit shift fault is caught by model_alpha rather than usersmile_inl,
 which misses without it.
 
@@ -210,7 +215,7 @@ plain and shifted codes, and `make tables` rebuilds the sizing tables. `make flo
 runs the kit's stock OpenROAD flow on the logic into build/flow and prints the
 figures of the flow bench (flow/flow.py). `make datasheet-plots RUN=...` draws
 the datasheet's curves from the folder of a whole `signoff run` (it needs
-matplotlib, which CI does not install). Five targets make runs that are too
+matplotlib, which CI does not install). Six targets make runs that are too
 long for CI and record their results, failures too:
 
 | Target | Runs | Record |
@@ -218,6 +223,7 @@ long for CI and record their results, failures too:
 | alpha-known | shift bench on the schematic array with 61 and 62 shift units at three corners, and at reltol 1e-6 | doc/alpha-known-answer.md |
 | offset300 | offset bench, 300 mismatch samples at tt | doc/offset300.md |
 | crossings | each block's shortest bench at the crossings of benches/crossings.toml | doc/crossings.md |
+| bootstrap-temp | the power-on, channel, far-end wake-up and power-down benches at ss_cold and ff_hot, with the bootstrap's res_xhigh_po at the kit's temperature coefficient and as ngspice runs it | doc/crossings.md, its own section |
 | usersmile-distribution | the model's self-test error over 500 seeds for each alpha shape, at 4 and 32 hits a code | doc/usersmile-distribution.md |
 | linearity-record | the model's full-record INL, DNL and SNDR over 500 mismatch samples | doc/linearity-record.md |
 
@@ -252,3 +258,16 @@ runs one after another (6.3 minutes).
 
 A run on a machine with 2 cores was not made here; from the CPU minutes it
 should take about 50 minutes.
+
+The supply ramp at the start of the channel, far-end wake-up and power-down
+benches, and the power-on bench, came after that run. On a shared and loaded
+machine (signoff sim runs of commit e4e106b, one level each), a channel run
+at tt and 50 percent took 258 CPU seconds against 210 for the deck before the
+change run beside it, and a power-down run 187 against 192 seconds. The
+power-on bench took 145, 153 and 118 CPU seconds at tt, ss_cold and ff_hot,
+against 277 to 310 seconds for a channel run on the same machine. The
+far-end run at ss_cold with far = 5 took 615 s of wall time against 276 s
+for far = 89: ngspice took 2192 steps of 9 to 75 fs over 12 ns at the
+falling clock edge after the far wake-up's release (6.81 us), where no logic
+output changes, and the same run with the bootstrap's resistor scaled (make
+bootstrap-temp) took 277 s.
