@@ -63,18 +63,20 @@ xrt2   gt1   gt2    VSS sky130_fd_pr__res_high_po w=0.35 l=300
 xrt3   gt2   gtb    VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
 * ---------------------------------------------------------------- bit slices
-* MSB 2.8 pF: 2 um NMOS and 8 um PMOS give 350 and 450 Ohm at ss, -40 C.
-* Half of that let the MSB's falling edge lag the other plates' rising
-* ones at the pre-load 572 - 61 = 511, which lifted the top plate 0.5 V and
-* the plates at VREF 0.28 V above it. wt: the MSB and bot8 track PMOS hold
-* a plate already at vin while the top plate rises in the first tracking.
-* bot7 and bot6: a 1 um NMOS holds the plate within 0.1 V of VSS while the
+* MSB 2.8 pF: 1.8 um NMOS and 8 um PMOS give about 390 and 450 Ohm at ss,
+* -40 C. At the pre-load 572 - 61 = 511 the MSB falls while bot8 to bot6 and
+* the shift plate rise, and the floating top plate follows whichever is
+* faster, so the NMOS width is a balance: at 2 um the MSB led at ss_cold and
+* pulled bot8 0.39 V below VSS, at 1 um it lagged and kicked the plates at
+* VREF above it (doc/failures/preload-after-572-stress.md). wt: the MSB
+* and bot8 track PMOS hold a plate already at vin while the top plate rises
+* in the first tracking. bot7 and bot6: a 1 um NMOS holds the plate within 0.1 V of VSS while the
 * MSB pulls the top plate down in the ordered entry (0.42 um let bot6 go
 * to -0.2 V). bot2 to bot0: a 0.42 um PMOS kicks the plate less past VREF
 * as it turns off than 1 um did. At L = 0.25 um its current lies between
 * the 0.15 and 0.5 um rows of gmid_pfet_01v8_ss_cold (81 and 23 uA/um),
 * 10 to 34 uA, which slews 4 units and their wiring (30 fF) in 1.4 to 5 ns.
-xs9    VDDA VSS VREF vin gboost gtb en enb dac9 pd bot9 cdac_slice wn=2    wp=8 wt=4
+xs9    VDDA VSS VREF vin gboost gtb en enb dac9 pd bot9 cdac_slice wn=1.8  wp=8 wt=4
 xs8    VDDA VSS VREF vin gboost gtb en enb dac8 pd bot8 cdac_slice wn=1    wp=4 wt=2
 xs7    VDDA VSS VREF vin gboost gtb en enb dac7 pd bot7 cdac_slice wn=1    wp=2
 xs6    VDDA VSS VREF vin gboost gtb en enb dac6 pd bot6 cdac_slice wn=1    wp=1   
