@@ -32,6 +32,8 @@ SOURCE_OHM = 1000.0
 STEP_LSB = 64
 HOLD_READ = 200e-9
 STEP_READ = 250e-9
+LEVEL_FAST = 500e-9    # vcm's fast mode after the plates move to a new level
+LEVEL_SLOW = 250e-9    # then the slow divider alone before tracking
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
 
@@ -121,7 +123,16 @@ def input_noise_v(found):
 
 # ---------------------------------------------------------------- front end
 def front_plan(vref):
-    """Timeline and reads: each level tracked, sampled, held at its code, then stepped."""
+    """Timeline and reads: each level tracked, sampled, held at its code, then stepped.
+
+    Between levels the plates move to the next level's code one cycle after
+    the top plate is held at vcm in fast mode, as in a wake-up's first
+    tracking. The
+    channel's pre-load keeps every later move near the input; a move of 200
+    to 300 codes with the top plate floating would dump its charge into vcm
+    as the top switch closes, and the switches' boost, which follows vcm
+    only in fast mode, would then sample from a vcm 0.3 V high (ss_cold).
+    """
     timeline = Timeline()
     levels = []
     first = sar_trials(ideal_input(LEVELS_OHM[0]))[1]
@@ -130,16 +141,24 @@ def front_plan(vref):
     timeline.set(BOOST_CHARGE, "top_samp", 1)
     timeline.set_code(0.0, first)
     timeline.set(WAKE - PERIOD, "fast", 0)
-    start = WAKE
+    start = change = WAKE
     for index, rntc in enumerate(LEVELS_OHM):
         x = ideal_input(rntc)
         code = sar_trials(x)[1]
         other = code - STEP_LSB if code >= STEP_LSB else code + STEP_LSB
+        if index > 0:
+            change = start
+            timeline.set(change, "fast", 1)
+            timeline.set(change, "top_samp", 1)
+            timeline.set_code(change + PERIOD, code)
+            timeline.set(change + LEVEL_FAST, "fast", 0)
+            start = change + LEVEL_FAST + LEVEL_SLOW
         tracking(timeline, start, code)
         step = start + 6 * PERIOD + STEP_READ
         timeline.set_code(step, other)
         levels.append({
             "vin": vref * rntc / (rntc + BIAS_OHM),
+            "change": change,
             "start": start,
             "code": code,
             "other": other,
@@ -157,7 +176,7 @@ def front_deck(header, netlist, vdd, vref):
     timeline, levels, stop = front_plan(vref)
     points = [f"0 {levels[0]['vin']:.6f}"]
     for level, following in zip(levels, levels[1:]):
-        change = following["start"]
+        change = following["change"]
         points.append(f"{change:.6e} {level['vin']:.6f} {change + 10e-9:.6e} {following['vin']:.6f}")
     lines = includes(header, netlist, "front end for the model: sampler and driver settling") + [
         ".options reltol=1e-5 vntol=1e-7",

@@ -24,7 +24,8 @@ model_diff_lsb is its largest distance from them. The model converter with
 the kit's unit mismatch also runs the USER-SMILE self-test: the conversion
 form on the two-ramp record at four and at 32 hits a code and on the
 alternating record that the channel makes, and the pair form on the
-two-ramp record beside them.
+two-ramp record beside them. Last, the segment trim runs over 100 model
+converters with alpha stepping by the peak to peak measured here (trim.py).
 
 Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF, SIGNOFF_TEMP and SIGNOFF_SEED.
@@ -41,6 +42,7 @@ from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, LEVELS_OHM, PERIOD, SETTLE_
                       step_weight, weight_deck, array_weights, signoff_environment)
 import model_params
 import numpy
+import trim
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import sampler_inl, usersmile_worst  # noqa: E402
@@ -198,6 +200,11 @@ def main(argv):
             print(f"* USER-SMILE {name}: worst shape {selftests[name][1]}")
         bow = sampler_inl(converter)
         print(f"* sampler INL {numpy.abs(bow).max():.3f} LSB, which the self-test cannot see")
+
+        # segment trim over 100 model converters, alpha stepping by its measured spread
+        trim_lines, trims = trim.figures(params, alpha_spread(alphas), environment["seed"])
+        for line in trim_lines:
+            print(line)
     except (BenchError, ValueError) as error:
         print(f"shift: {error}", file=sys.stderr)
         return 1
@@ -206,6 +213,8 @@ def main(argv):
     print(f"model_diff_lsb = {difference:.4f}")
     for name, _, _ in SELFTESTS:
         print(f"{name} = {selftests[name][0]:.4f}")
+    for name, value in trims.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -119,14 +119,27 @@ its first falling clock edge.
 3.5 Self-test
 -------------
 
-With SHIFT_EN high the channel alternates plain and shifted conversions. A
-pair is valid where neither code clips, which holds for an input x below
-1023 - 61 = 962 LSB (94 percent of full scale); the estimator drops every
-other pair. The estimator fits 16 + 8 + 8 segment values (the top four, the
-middle three and the bottom three bits of the code) and alpha by least
-squares, with the INL pinned to zero at both ends, and rebuilds the INL at
-every code. A shift applied after sampling cannot see the sampler's own
-error, so the sampler INL is given on its own line in section 4.
+With SHIFT_EN high the channel alternates plain and shifted conversions, and
+the system keeps each code with its SHIFTED flag and its conversion count.
+The estimator fits 16 + 8 + 8 segment values (the top four, the middle three
+and the bottom three bits of the code) and alpha by least squares, with the
+INL pinned to zero at both ends, and rebuilds the INL at every code. It
+writes one equation for every conversion, with the input as a cubic B-spline
+in time whose knots lie 64 codes of the input's own travel apart, so any
+input that is smooth over 64 codes serves as the stimulus, however slowly it
+drifts. A shifted code is valid below x = 1023 - 61 = 962 LSB (94 percent of
+full scale), and conversions with a clipped code are dropped. A record whose
+residual shows an input that jumps faster than the spline can follow is
+refused. A shift applied after sampling cannot see the sampler's own error,
+so the sampler INL is given on its own line in section 4.
+
+The segment trim corrects the output codes by the segment values that the
+record resolves. A value is applied only where it exceeds 3.91 times its
+noise sigma from the fit (a family-wise rate of 0.25 % over the 27 free
+values) plus the error that alpha's variation can leave in that segment,
+which is the measured peak to peak of alpha times the number of MSB
+segments to the nearer end of the range. A converter whose INL is below what
+the record resolves is left untrimmed.
 
 4. Characteristics
 ==================

@@ -377,9 +377,16 @@ the comparator and are not covered by this revision.
      - Fix
      - Test or run, and status
    * - R11
-     - R11_CASE
+     - The stress rows' worst figures at ff_hot were set by the bench's
+       start: an operating point left plates floating at levels that no
+       reset gives, and the reset's keepers pushed the top plate to
+       -0.68 V (2.26 V in the channel, 2.31 V in power-down).
      - Serious for the figures
-     - R11_FIX
+     - The channel, far-end wake-up and power-down benches start from 0 V
+       and ramp VDDA, VDDD and VREF in 0.5 us with RST_N low; bench
+       poweron ramps them and holds RST_N low, read by rows poweron_stress
+       and poweron_top_min. The stress figure prints the instant of its
+       worst pair.
      - R11_RUN
    * - R12
      - The self-test's error (0.31 to 0.35 LSB) was larger than the INL it
@@ -403,14 +410,31 @@ the comparator and are not covered by this revision.
        quantisation is not whitened), a sinusoidal drift within the noise
        bound of the fit's covariance, and refuses a stimulus that jumps.
    * - R15
-     - R15_CASE
+     - The bootstrap's gboost ramp rests on 1.7 MOhm of res_xhigh_po,
+       whose temperature coefficient ngspice drops, so the ramp at -40 C
+       and 125 C was the 27 C one.
      - Moderate
-     - R15_FIX
-     - R15_RUN
+     - A run outside CI (make bootstrap-temp) scales that resistor by the
+       kit's temperature coefficients of res_xhigh_po: x1.1817 at ss_cold,
+       x0.7950 at ff_hot.
+     - doc/crossings.md, section on the bootstrap resistor at
+       temperature (schematic with the extracted array, make
+       bootstrap-temp on commit 20b55b6): in the power-down bench gboost
+       reaches vin + 0.7 V in 80.1 ns instead of 68.0 ns at ss_cold and in
+       32.4 ns instead of 40.7 ns at ff_hot; wake_us, first_excess_lsb and
+       error_lsb of the channel and far-end runs are unchanged, and the
+       stress figures move by at most 6 mV. Not in CI.
    * - R16
-     - R16_CASE
+     - The first-code row was met by where the inputs fall against code
+       edges (640.75 LSB gave an excess of 0.50 LSB at ff_hot), and vcm
+       was 15 to 42 mV from its final value at the first sample.
      - Serious for the margin it claims
-     - R16_FIX
+     - The first conversion's error is read unquantised: the last trial
+       code less the top plate's residue against hold, in LSB from the
+       b4 to b0 trial steps, against a later plain conversion. A level of
+       16720 Ohm (640.77 LSB) joins first_code. vcm's boost follows a
+       divider of its own (vboot) and the slow divider is matched to it,
+       so vcm no longer moves at the first sample.
      - R16_RUN
    * - R17
      - A trim gated on noise alone lets the alpha tent through, and 27
@@ -421,8 +445,9 @@ the comparator and are not covered by this revision.
        family-wise rate of 0.25 %) plus the shift bound of its segment,
        the measured alpha peak to peak times the MSB segments to the
        nearer pinned end.
-     - Bench trim (100 model converters at tt, alpha stepping by the
-       variation the bench measures on transistors): R17_ROWS.
+     - The shift bench's trim (100 model converters, alpha stepping by the
+       variation that the bench measures on transistors at its corner; the
+       rows read tt): R17_ROWS.
        tests/test_model_trim.py shows an alpha step of 0.1 LSB passing a
        noise-only gate and raising the INL, and held by the shift bound.
    * - R21

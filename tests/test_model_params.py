@@ -76,6 +76,22 @@ def test_front_end_recovers_held_input_and_residue():
         assert result["residue"] == pytest.approx(-0.01, abs=1e-12)
 
 
+def test_front_plan_moves_the_plates_between_levels_with_the_top_plate_held():
+    timeline, levels, stop = model_params.front_plan(1.8)
+    assert levels[0]["change"] == levels[0]["start"]
+    for before, level in zip(levels, levels[1:]):
+        change = level["change"]
+        assert change > before["start"]
+        # top plate at vcm in fast mode before the plates move, and still while they do
+        assert timeline.level("fast", change) == 1 and timeline.level("top_samp", change) == 1
+        code_before = sum(timeline.level(f"dac{bit}", change + 0.5 * model_params.PERIOD) << bit for bit in range(10))
+        code_after = sum(timeline.level(f"dac{bit}", change + 1.5 * model_params.PERIOD) << bit for bit in range(10))
+        assert code_before == before["other"] and code_after == level["code"]
+        assert timeline.level("fast", change + model_params.LEVEL_FAST + 1e-12) == 0
+        assert level["start"] == pytest.approx(change + model_params.LEVEL_FAST + model_params.LEVEL_SLOW)
+    assert stop > levels[-1]["start"]
+
+
 def test_front_end_rejects_a_reversed_step():
     _, levels, _ = model_params.front_plan(1.8)
     reads = reads_for(levels, lambda x: x, slope=-1.5e-3)

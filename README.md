@@ -94,18 +94,26 @@ proportion to its units. The dummies have both plates on top.
 ![DAC array layout](doc/cdac_array.png)
 
 The Python model (model/) is a SAR converter in LSB units with the USER-SMILE
-estimator beside it. The shift, linearity and trim command benches build it
-from their own block runs at the corner (benches/model_params.py): the group
+estimator beside it. The shift and linearity command benches build it from
+their own block runs at the corner (benches/model_params.py): the group
 capacitances of the extracted array from an AC run, the kit's MIM matching
 figure read from the PDK, the comparator's offset from a ramp run and its
 noise from .noise (an estimate), the sampler's transfer and the drivers'
 settling from a transient of the front end, and the top switch's leakage. The
 model's alpha is the shift group's capacitance over the mean bit unit, never
 a reading of the shift bench. The estimator fits 16 + 8 + 8 segment values
-and alpha by least squares with the INL pinned at both ends, and drops pairs
-with a clipped code. The logic goes through the kit's stock OpenROAD flow on
-sky130hd by flow/flow.py, timed at the slow and fast corners with a 5 percent
-derate.
+and alpha by least squares with the INL pinned at both ends. Its conversion
+form, which the self-test rows read, writes one equation for every
+conversion, with the stimulus as a cubic B-spline in time whose knots lie 64
+codes of the stimulus's own travel apart, so it takes the channel's
+alternating record as it comes. The pair form of the paper's equation 9 is
+kept beside it for comparison. Conversions with a clipped code are dropped,
+and a record whose residual shows a stimulus that the spline cannot follow
+is refused. The trim corrects a segment value only where it stands above
+3.91 sigma of the fit's own noise plus the error that the measured alpha
+variation can leave there, and subtracts the passed values from the codes.
+The logic goes through the kit's stock OpenROAD flow on sky130hd by
+flow/flow.py, timed at the slow and fast corners with a 5 percent derate.
 
 ## 2. Results
 
