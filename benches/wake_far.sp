@@ -14,6 +14,16 @@ ntcsar channel: wake-up at the far end of the range from the kept code
 .param t_swap=6.0u
 .param t_wake=6.5u
 
+* ---------------------------------------------------------------- integration
+* Trapezoidal integration, damped a little (xmu 0.49 against 0.5). Undamped,
+* the run at ss_cold with far = 5 stepped 19 to 75 fs at a time for 0.47 ns
+* after the falling clock edge at 6.8135 us, with the channel still powered
+* down: the internal body nodes of the plate drivers' devices reversed in
+* 2800 of the 3982 steps, at nV to uV, and the run took 13.9 minutes against
+* 4.9 damped (doc/failures/wake-far-timestep.md). At tt the damped run reads
+* first_excess_lsb 0.207 against 0.213 and takes the same time.
+.options xmu=0.49
+
 * ---------------------------------------------------------------- start
 * The run starts from 0 V and ramps the supplies in t_ramp with RST_N low,
 * as the channel bench does and for the same reason. The release and the
