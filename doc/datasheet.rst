@@ -144,7 +144,7 @@ the record resolves is left untrimmed.
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run of commit f3f598a
+The figures below come from the clean-clone CI run of commit 6c08e51
 (`bash .ci/run`, `signoff run` on both configurations) at the corners tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and
 ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF equal to
@@ -158,38 +158,50 @@ The following table gives the analog figures.
 ============================================== ======= ======= ======= ======== ======= ==========================
 Figure                                         Min     Typ     Max     Limit    Unit    Source
 ============================================== ======= ======= ======= ======== ======= ==========================
-Conversion error, plain and shifted codes      0.00    0.50    0.50    2.5      LSB     schematic, extracted DAC
+Conversion error, plain and shifted codes      0.00    0.50    0.86    2.5      LSB     schematic, extracted DAC
 Wake-up, release to a settled code             3.50    3.50    3.50    5        us      schematic, extracted DAC
-First code's error beyond later codes          0       0       0       0.5      LSB     schematic, extracted DAC
-Active current, VDDA and VREF, 500 kS/s                22.2            120      uA      schematic, extracted DAC
+First conversion's error, unquantised          0.008   0.117   0.240   0.5      LSB     schematic, extracted DAC
+First conversion after a far-end wake-up       0.003   0.207   0.272   0.5      LSB     schematic, extracted DAC
+vcm at the first sample, from its later value  -0.99           0.83             mV      schematic, extracted DAC
+Active current, VDDA and VREF, 500 kS/s                24.0            120      uA      schematic, extracted DAC
 Power-down current, VDDA and VREF                              0.047   3        uA      schematic, extracted DAC
-Bias start-up to 2 percent                     0.149           0.189   1        us      schematic
+Bias start-up to 2 percent                     0.149   0.166   0.189   1        us      schematic
 Bias loop gain, loop broken                    0.432   0.445   0.450   0.8              schematic
-Comparator decision, 0.5 LSB overdrive                         3.00    40       ns      schematic (ss_cold)
-Comparator offset, mean -3 sigma / +3 sigma    -4.48           4.69    +-7.03   mV      schematic, 30 samples
+Comparator decision, 0.5 LSB overdrive                         2.99    40       ns      schematic (ss_cold)
+Comparator offset, mean -3 sigma / +3 sigma    -3.50           3.24    +-7.03   mV      schematic, 30 samples
 Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
-Alpha, mean over the levels                    60.960  60.975  60.986           LSB     schematic, extracted DAC
-Alpha variation, 5 to 89 percent               0.0126  0.0126  0.0135  0.05     LSB     schematic, extracted DAC
-Alpha, model against transistors               0.009   0.010   0.015   0.25     LSB     model and schematic
-Comparator decision noise (.noise estimate)    0.085   0.095   0.112   0.1      LSB rms model's block run
-Sampler INL, not seen by the self-test         0.21    0.31    0.54             LSB     model's block run
-DNL, 10 mismatch samples at tt                 0.15            0.25    0.5      LSB     model
-SNDR, 10 mismatch samples at tt                59.7            61.4    58 min   dB      model
-USER-SMILE INL error, 4 hits a code            0.305   0.350   0.350   0.3      LSB     model
-USER-SMILE INL error, 32 hits a code           0.228   0.240   0.240   0.3      LSB     model
+Alpha, mean over the levels                    60.957  60.986  61.006           LSB     schematic, extracted DAC
+Alpha variation, 5 to 89 percent               0.0055  0.0074  0.0074  0.05     LSB     schematic, extracted DAC
+Alpha, model against transistors               0.008   0.020   0.033   0.25     LSB     model and schematic
+Comparator decision noise (.noise estimate)    0.085   0.095   0.112            LSB rms model's block run
+Sampler INL, not seen by the self-test         0.014   0.014   0.030            LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.14            0.27    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                60.98           61.68   58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.137   0.208   0.240   0.3      LSB     model, conversion form
+USER-SMILE INL error, alternating record       0.115   0.218   0.227   0.3      LSB     model, conversion form
+USER-SMILE INL error, 32 hits a code           0.180   0.183   0.194   0.3      LSB     model, conversion form
+USER-SMILE INL error, 4 hits, pair form        0.225   0.409   0.409            LSB     model, printed only
+Trim: share of converters made worse                   0.03            0.05             model, 100 seeds
+Trim: share with a missing bot8 unit halved            0.98            0.9 min          model, 100 seeds
 ============================================== ======= ======= ======= ======== ======= ==========================
 
 For each figure measured at several corners, Typ is the value at tt, and Min
-and Max span the corners and levels. The comparator noise is an estimate:
-the preamplifier's output noise from .noise, integrated over the band and
-referred to its input, since ngspice has no periodic noise analysis. The
-USER-SMILE row uses the specification's stimulus, two ramps bowed by
-27x^2(x-1) LSB, with 0.3 LSB rms added noise and alpha stepping by 0.05 LSB
-at mid-scale, the worse of a step and a linear shape. It misses 0.3 LSB at
-every corner (doc/attempts/usersmile_inl.md). A bit-weight trim searched from
-one four-hit record, in steps of 1/16 LSB, takes the converter's INL at tt
-from 0.16 to 0.32 LSB, because the estimate's own error is larger than the
-capacitor errors at the kit's matching.
+and Max span the corners and levels. The first conversion's error is its
+unquantised input, the last trial code less the top plate's residue against
+hold, against that of a later plain conversion at the same input; one level
+(63 percent) lies within 0.25 LSB of a code edge. The comparator noise is an
+estimate: the preamplifier's output noise from .noise, integrated over the
+band and referred to its input, since ngspice has no periodic noise
+analysis. The USER-SMILE rows use the specification's stimulus, two ramps
+bowed by 27x^2(x-1) LSB, or the channel's own alternating record on one such
+ramp, with 0.3 LSB rms added noise and alpha stepping by 0.05 LSB at
+mid-scale, the worse of a step and a linear shape. Over 500 seeds of the
+model the conversion form's median error is 0.200 LSB at four hits a code in
+the worse shape, with 6.2 percent of records above 0.3 LSB
+(doc/usersmile-distribution.md). The trim rows run 100 model converters at
+tt with alpha stepping by the variation measured on transistors; with alpha
+stepping by its 0.05 LSB bound instead, the gate holds back most corrections
+and 2 percent of converters with a missing bot8 unit are halved.
 
 The following table gives the figures of the logic. They come from the
 stock flow on sky130hd with a 5 percent derate, and from Icarus for the
@@ -214,23 +226,22 @@ activity, not a simulation of the conversion sequence.
 
 Four rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
-source and drain. The worst device reaches 1.97 V at tt and 1.92 V at
-ss_cold while converting, 1.97 and 1.82 V during a power-down entry at full
-scale, the same for a reset entry, and 1.95 and 1.94 V from a 2 us supply
+source and drain. The worst device reaches 1.96 V at tt and 1.89 V at
+ss_cold while converting, 1.96 and 1.82 V during a power-down entry, 1.95
+and 1.82 V during a reset entry, and 1.94 and 1.89 V from a 2 us supply
 ramp with RST_N low to the first code. At ff_hot VDDA itself is 1.98 V, so
 any node that overshoots a rail passes the limit: 2.17 to 2.20 V, every
-peak in operation (doc/attempts/device_stress.md). These figures come from
-signoff sim runs of commit e4e106b, in which every testbench starts from
-0 V as section 3.4 describes. The top plate stays above -0.02 V through the
-power-on.
+peak in operation (doc/attempts/device_stress.md). Every testbench starts
+from 0 V as section 3.4 describes. The top plate stays above -0.02 V through
+the power-on.
 
 5. Figure of merit
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
-22.2 uA at 1.8 V (39.9 uW), the logic's 84.6 uW, fs = 500 kS/s and the
-model's lowest SNDR of 59.7 dB over ten mismatch samples (ENOB 9.62), it is
-125 uW / (785 x 500 kS/s) = 317 fJ a conversion step. The logic's estimate
+24.0 uA at 1.8 V (43.2 uW), the logic's 84.6 uW, fs = 500 kS/s and the
+model's lowest SNDR of 60.98 dB over ten mismatch samples (ENOB 9.84), it is
+128 uW / (914 x 500 kS/s) = 280 fJ a conversion step. The logic's estimate
 is two thirds of the total.
 
 6. Curves
@@ -246,9 +257,9 @@ release at 0.75 us, at tt and 50 percent.
 
 .. image:: wakeup.png
 
-Figure 3 gives the INL that USER-SMILE recovers from four and from 32 hits a
-code against the dense-ramp histogram of the same model converter, at tt
-with the kit's unit mismatch at seed 1. The step of alpha at mid-scale is
+Figure 3 gives the INL that the conversion form of USER-SMILE recovers from
+four and from 32 hits a code against the dense-ramp histogram of the same
+model converter, at tt with the kit's unit mismatch at seed 1. The step of alpha at mid-scale is
 the tilt between the two halves.
 
 .. image:: usersmile_inl.png

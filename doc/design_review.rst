@@ -81,9 +81,13 @@ The following table lists the findings of the first review.
        Row usersmile_inl (shift bench, model converter from its own block
        runs): 0.350, 0.305 and 0.326 LSB at tt, ss_cold and ff_hot at four
        hits, and row usersmile_32 at 32 hits: 0.240, 0.239 and 0.228 LSB
-       (clean-clone CI run of commit f3f598a). Missed and listed, with three
-       attempts in doc/attempts/usersmile_inl.md. make
-       usersmile-distribution records 500 seeds a shape
+       (clean-clone CI run of commit f3f598a), missed then with three
+       attempts. The fourth attempt, the conversion form of the estimator
+       (R12 below), reads 0.208, 0.137 and 0.240 LSB at four hits and
+       0.183, 0.194 and 0.180 LSB at 32 (clean-clone CI run of commit
+       6c08e51, model): met, and off the pending list
+       (doc/attempts/usersmile_inl.md). make usersmile-distribution
+       records 500 seeds for each form, record and shape
        (doc/usersmile-distribution.md).
    * - D7
      - The sampler draws charge that the pre-load does not return; conversion
@@ -387,7 +391,13 @@ the comparator and are not covered by this revision.
        poweron ramps them and holds RST_N low, read by rows poweron_stress
        and poweron_top_min. The stress figure prints the instant of its
        worst pair.
-     - R11_RUN
+     - Clean-clone CI run of commit 6c08e51 (schematic, extracted DAC):
+       poweron_stress 1.94, 1.89 and 2.17 V at tt, ss_cold and ff_hot,
+       poweron_top_min -0.016 V at worst; device_stress 1.96, 1.89 and
+       2.20 V, powerdown_stress 1.96, 1.82 and 2.18 V, reset_entry_stress
+       1.95, 1.82 and 2.17 V. Every worst instant lies in operation after
+       the ramp. The rows stay missed at ff_hot, where VDDA is the limit,
+       and are listed in signoff/pending; no row was eased.
    * - R12
      - The self-test's error (0.31 to 0.35 LSB) was larger than the INL it
        measures (0.07 to 0.16 LSB at the kit's matching), and the trim
@@ -397,14 +407,14 @@ the comparator and are not covered by this revision.
        the stimulus a cubic B-spline in time, solved with the pinned
        segment errors and alpha. A trim that applies a segment correction
        only where the record resolves it.
-     - usersmile_inl reads the conversion form: R12_ROW. The pair form's
+     - usersmile_inl reads the conversion form: 0.208, 0.137 and 0.240 LSB at tt, ss_cold and ff_hot in the clean-clone CI run of commit 6c08e51 (model), met; the pair form read 0.409, 0.225 and 0.332 LSB in the same runs. The pair form's
        figure is printed beside it (shift.usersmile_pairs_lsb, gates
        nothing). make usersmile-distribution over 500 seeds: median 0.200
        LSB and 6.2 % of records above 0.3 LSB in the worse alpha shape at
        four hits a code, against 0.305 LSB and 53.4 % for the pair form
        (doc/usersmile-distribution.md, model). Row usersmile_alternating
        holds the conversion form on the channel's alternating record:
-       R12_ALT. tests/test_model_usersmile.py recovers a planted segmented
+       0.218, 0.115 and 0.227 LSB in the same run. tests/test_model_usersmile.py recovers a planted segmented
        INL without noise within 0.02 LSB in the conversion form (the pair
        form's case is a listed miss, marked xfail: without noise its
        quantisation is not whitened), a sinusoidal drift within the noise
@@ -435,7 +445,12 @@ the comparator and are not covered by this revision.
        16720 Ohm (640.77 LSB) joins first_code. vcm's boost follows a
        divider of its own (vboot) and the slow divider is matched to it,
        so vcm no longer moves at the first sample.
-     - R16_RUN
+     - Clean-clone CI run of commit 6c08e51 (schematic, extracted DAC):
+       first_code at 526.3, 10000, 16720 and 80910 Ohm and every corner,
+       worst 0.240 LSB (ss_cold, 5 %), 0.010 to 0.044 LSB at the level
+       beside a code edge; wake_far_first worst 0.272 LSB (ss_cold, far =
+       5). vcm_first_mv reads -0.99 to 0.83 mV over those channel and
+       far-end runs, within the 2 mV of architecture section 4.
    * - R17
      - A trim gated on noise alone lets the alpha tent through, and 27
        values at 3 sigma pass pure noise in about 7 % of records.
@@ -447,7 +462,7 @@ the comparator and are not covered by this revision.
        nearer pinned end.
      - The shift bench's trim (100 model converters, alpha stepping by the
        variation that the bench measures on transistors at its corner; the
-       rows read tt): R17_ROWS.
+       rows read tt), clean-clone CI run of commit 6c08e51 (model): trim_worse 0.03 (at most 0.05), trim_halved 0.98 (at least 0.9), met; with alpha stepping by its 0.05 LSB bound 0.01 and 0.02, the second missed and reported (the bound blocks most of the missing unit's correction). At ss_cold and ff_hot, printed and not judged, 0.04 and 0.97, and 0.03 and 0.97.
        tests/test_model_trim.py shows an alpha step of 0.1 LSB passing a
        noise-only gate and raising the INL, and held by the shift bound.
    * - R21

@@ -38,7 +38,7 @@ from model.selftest import ROW_ALPHA_PP, ROW_NOISE  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 STYLE = {"tt": "o-", "ss_cold": "s--", "ff_hot": "^:"}
-CODE_LINE = re.compile(r"^\* code\s+(\d+)\s+(plain|shifted)\s+at\s+([0-9.]+) us$")
+CODE_LINE = re.compile(r"^\* code\s+(\d+)\s+(plain|shifted)\s+at\s+([0-9.]+) us(?:,|$)")
 
 
 def values(run):
@@ -109,6 +109,11 @@ def wakeup(run, out):
 # ---------------------------------------------------------------- USER-SMILE
 def usersmile(run, out, work):
     folder = (run / "spec" / "shift" / "tt").resolve()
+    # ngspice starts as in the run: signoff's start-up file (one thread, its compatibility mode)
+    startup = (run / "spice").resolve()
+    if not (startup / ".spiceinit").is_file():
+        raise SystemExit(f"plots: {startup / '.spiceinit'} is missing; give the folder of a whole signoff run")
+    os.environ["SPICE_USERINIT_DIR"] = str(startup)
     environment = {"vdd": 1.8, "vref": 1.8, "temp": 27.0, "seed": 1,
                    "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice")}
     work.mkdir(parents=True, exist_ok=True)
@@ -122,7 +127,7 @@ def usersmile(run, out, work):
             axis.plot(result.reference, color="black", linewidth=0.8, label="dense-ramp histogram")
             first = False
         axis.plot(result.estimate.inl, style, linewidth=0.8,
-                  label=f"USER-SMILE, {hits} hits a code (error {result.error:.2f} LSB)")
+                  label=f"conversion form, {hits} hits a code (error {result.error:.2f} LSB)")
     axis.set_xlabel("code")
     axis.set_ylabel("INL, LSB")
     axis.legend(fontsize=7)

@@ -118,33 +118,34 @@ flow/flow.py, timed at the slow and fast corners with a 5 percent derate.
 ## 2. Results
 
 The figures below come from one clean-clone run of `bash .ci/run` on commit
-f3f598a (`signoff run` on both configurations), on 2026-12-21. Every block
-but the DAC array is simulated from its schematic, with junction areas and
-estimated wire loads; the DAC array is simulated from its extraction
-(capacitance only) in every channel and shift run. Model figures come from
-the Python model (model/), whose parameters the same command bench takes
-from its own block runs at the corner (benches/model_params.py). The worst
-value over the corners and levels that the row covers is given, and the
-column "Source" says where it comes from. The datasheet, doc/datasheet.rst,
-gives minimum, typical and maximum and the main curves.
+6c08e51 (`signoff run` on both configurations, with an empty HOME), on
+2026-12-21. Every block but the DAC array is simulated from its schematic,
+with junction areas and estimated wire loads; the DAC array is simulated
+from its extraction (capacitance only) in every channel and shift run. Model
+figures come from the Python model (model/), whose parameters the same
+command bench takes from its own block runs at the corner
+(benches/model_params.py). The worst value over the corners and levels that
+the row covers is given, and the column "Source" says where it comes from.
+The datasheet, doc/datasheet.rst, gives minimum, typical and maximum and the
+main curves.
 
 The following table gives the locked rows of the specification.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | convert_typical, conversion error | 1.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC | met |
-| convert_corners, conversion error | 2.5 LSB | 0.50 LSB | 50 %, every corner | schematic, extracted DAC | met |
+| convert_corners, conversion error | 2.5 LSB | 0.86 LSB | ss_cold, 89 % | schematic, extracted DAC | met |
 | wakeup, release to a settled code, 5, 50 and 89 % | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
-| active_current, VDDA and VREF | 120 uA | 22.2 uA | tt, 50 % | schematic, extracted DAC | met |
+| active_current, VDDA and VREF | 120 uA | 24.0 uA | tt, 50 % | schematic, extracted DAC | met |
 | powerdown_current, VDDA and VREF | 3 uA | 0.047 uA | ff_hot | schematic, extracted DAC | met |
 | bias_startup, to 2 % of final current | 1 us | 0.19 us | ss_cold | schematic | met |
-| comparator_decision, 0.5 LSB overdrive | 40 ns | 3.00 ns | ss_cold | schematic | met |
-| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.48 to 4.69 mV | tt | schematic | met |
-| alpha_variation, 5 to 89 % | 0.05 LSB | 0.014 LSB | ss_cold | schematic, extracted DAC | met |
-| alpha_agreement, model against transistors | 0.25 LSB | 0.015 LSB | ss_cold | model, schematic, extracted DAC | met |
-| usersmile_inl, four hits a code | 0.3 LSB | 0.350 LSB | tt (0.305 ss_cold, 0.326 ff_hot) | model | missed, listed with three attempts (doc/attempts/usersmile_inl.md) |
-| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.25 LSB | tt | model | met |
-| sndr (stretch), 10 samples | 58 dB | 59.7 dB | tt | model | met |
+| comparator_decision, 0.5 LSB overdrive | 40 ns | 2.99 ns | ss_cold | schematic | met |
+| offset, mean and 3 sigma, 30 samples | 7.03 mV | -3.50 to 3.24 mV | tt | schematic | met |
+| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0074 LSB | tt | schematic, extracted DAC | met |
+| alpha_agreement, model against transistors | 0.25 LSB | 0.033 LSB | ss_cold | model, schematic, extracted DAC | met |
+| usersmile_inl, four hits a code, conversion form | 0.3 LSB | 0.240 LSB | ff_hot (0.208 tt, 0.137 ss_cold) | model | met; the pair form, printed beside it, reads 0.409, 0.225 and 0.332 LSB |
+| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.27 LSB | tt | model | met |
+| sndr (stretch), 10 samples | 58 dB | 60.98 dB | tt | model | met |
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
 | logic_bench, failed checks of the logic testbench | 0 | 0 | no corner | RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
@@ -157,43 +158,51 @@ The following table gives the project's own rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.92 V), runs of commit e4e106b |
-| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V), runs of commit e4e106b |
-| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.97 V) and ss_cold (1.82 V), runs of commit e4e106b |
-| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.94 V), runs of commit e4e106b |
+| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.89 V) |
+| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.82 V) |
+| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.82 V) |
+| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.94 V) and ss_cold (1.89 V) |
 | powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC | met |
-| poweron_top_min | -0.1 V | -0.016 V | ff_hot | schematic, extracted DAC | met, runs of commit e4e106b |
-| first_code, first code's error beyond the later codes' | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
+| poweron_top_min | -0.1 V | -0.016 V | ff_hot | schematic, extracted DAC | met |
+| first_code, first conversion's unquantised input against a later plain conversion's | 0.5 LSB | 0.24 LSB | ss_cold, 5 % | schematic, extracted DAC | met (0.010 to 0.044 LSB at 63 %, beside a code edge) |
 | wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
-| wake_far_first | 0.5 LSB | 0 LSB | every corner | schematic, extracted DAC | met |
+| wake_far_first, as first_code | 0.5 LSB | 0.27 LSB | ss_cold, wake at 5 % | schematic, extracted DAC | met |
 | model_alpha, the model's alpha from the array | 60.5 to 61.5 LSB | 60.96 to 60.98 LSB | every corner | model, extracted DAC | met |
-| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.240 LSB | tt | model | met |
-| trim_inl (stretch), INL after the searched trim | | 0.32 LSB | tt | model | reported (0.16 LSB before the trim) |
+| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.194 LSB | ss_cold | model | met |
+| usersmile_alternating, conversion form on the channel's alternating record | 0.3 LSB | 0.227 LSB | ff_hot | model | met |
+| trim_worse, share of 100 converters whose INL the trim raises by over 0.02 LSB | 0.05 | 0.03 | tt | model | met |
+| trim_halved, share of 100 converters with one bot8 unit missing whose INL the trim halves | 0.9 | 0.98 | tt | model | met |
+| trim_worse_bound (stretch), as trim_worse with alpha stepping by 0.05 LSB | 0.05 | 0.01 | tt | model | met |
+| trim_halved_bound (stretch), as trim_halved with alpha stepping by 0.05 LSB | 0.9 | 0.02 | tt | model | missed, reported |
+| trim_inl (stretch), INL after the trim from one four-hit record | | 0.159 LSB | tt | model | reported (no segment passed the gate; 0.159 LSB before) |
 | bias_loop_gain, loop broken at nbias | 0.8 | 0.450 | ff_hot | schematic | met |
 | topsw_leakage | 0.5 nA | 0.090 nA | ff_hot | schematic | met |
 | break_before_make, drv_en and track overlap | 0 ns | 0 ns | every corner | schematic | met |
 | array_weights (signoff/cdac.toml), group C to top against its count | 0.25 unit | 0.101 unit | ff_hot | extracted DAC | met |
 
-Every shifted code sits 61 codes above the plain code before it, at every
-level and corner of the channel runs, except at 50 % at tt, where x = 512
-lies on a code edge and the pair reads 512 and 573. The shift bench reads
-alpha on the extracted array as 60.95 to 60.99 LSB, against 61.00 +- 0.05
-LSB on the schematic array (make alpha-known, doc/alpha-known-answer.md),
-and the model gives 60.96 to 60.98 LSB from the array's capacitances alone.
+The shift bench reads alpha on the extracted array as 60.95 to 61.01 LSB,
+against 61.00 +- 0.05 LSB on the schematic array (make alpha-known,
+doc/alpha-known-answer.md), and the model gives 60.96 to 60.98 LSB from the
+array's capacitances alone.
 
-The self-test row is missed at four hits a code at every corner: the
-estimator's error sits at the 0.3 LSB limit, as the model's 500-seed record
-predicts (median 0.305 LSB in the worse alpha shape, doc/usersmile-distribution.md),
-and at 32 hits a code it is 0.23 to 0.24 LSB. The trim searched from one
-four-hit record doubles the INL of a converter whose own INL is 0.16 LSB,
-because the estimate's error is larger than the errors it is meant to trim.
-The stress rows are met at tt, by 12 mV, and at ss_cold, and missed at
-ff_hot, where VDDA is the limit itself (doc/attempts/device_stress.md). Since
-commit e4e106b every channel bench starts from 0 V and ramps its supplies
-with RST_N low, so the figures at ff_hot are those of operation rather than
-of a start from an operating point. Every open item is in signoff/pending, and
-the 64-unit shift fault is caught by model_alpha rather than usersmile_inl,
-which misses without it.
+The self-test row is met at every corner on the conversion form of the
+estimator, which writes one equation for each conversion; the pair form of
+the paper, printed beside it, misses at tt and ff_hot in the same runs. The
+model's 500-seed record (doc/usersmile-distribution.md) puts the conversion
+form's median at 0.200 LSB in the worse alpha shape at four hits a code, with
+6.2 % of records above 0.3 LSB, so a figure above the limit at some corner
+and seed stays possible. The trim acts only where the record resolves a
+segment error: at the kit's matching it leaves 97 % of converters within
+0.02 LSB, and it at least halves the INL of 97 to 98 % of converters with one
+bot8 unit missing at every corner. With alpha stepping by its 0.05 LSB bound
+the gate holds back most of that correction (2 to 9 % halved), which the
+stretch row reports.
+
+The stress rows are met at tt and ss_cold and missed at ff_hot, where VDDA
+is the limit itself (doc/attempts/device_stress.md). Every channel bench
+starts from 0 V and ramps its supplies with RST_N low, so the figures at
+ff_hot are those of operation. Every open item is in signoff/pending, and
+the 64-unit shift fault is caught by model_alpha.
 
 ## 3. Sign-off
 
@@ -223,7 +232,7 @@ plain and shifted codes, and `make tables` rebuilds the sizing tables. `make flo
 runs the kit's stock OpenROAD flow on the logic into build/flow and prints the
 figures of the flow bench (flow/flow.py). `make datasheet-plots RUN=...` draws
 the datasheet's curves from the folder of a whole `signoff run` (it needs
-matplotlib, which CI does not install). Six targets make runs that are too
+matplotlib, which CI does not install). Seven targets make runs that are too
 long for CI and record their results, failures too:
 
 | Target | Runs | Record |
@@ -232,50 +241,49 @@ long for CI and record their results, failures too:
 | offset300 | offset bench, 300 mismatch samples at tt | doc/offset300.md |
 | crossings | each block's shortest bench at the crossings of benches/crossings.toml | doc/crossings.md |
 | bootstrap-temp | the power-on, channel, far-end wake-up and power-down benches at ss_cold and ff_hot, with the bootstrap's res_xhigh_po at the kit's temperature coefficient and as ngspice runs it | doc/crossings.md, its own section |
-| usersmile-distribution | the model's self-test error over 500 seeds for each alpha shape, at 4 and 32 hits a code | doc/usersmile-distribution.md |
+| usersmile-distribution | the model's self-test error over 500 seeds, both estimator forms, both records, each alpha shape, at 4 and 32 hits a code | doc/usersmile-distribution.md |
+| usersmile-knots | the conversion form's knot spacing, 16 to 256 codes of travel, on three stimuli, both records, 4, 16 and 64 hits a code, 100 seeds | doc/usersmile-knots.md |
 | linearity-record | the model's full-record INL, DNL and SNDR over 500 mismatch samples | doc/linearity-record.md |
 
 ## 5. CPU time
 
-The clean-clone run of `bash .ci/run` named in section 2 took 12.6 minutes
-on 8 cores, with the three faults in 5 seconds; the signoff run of the drawn
-array takes under half a minute. The following table gives the CPU minutes
-of each bench of signoff/ntcsar.toml in that run, from the creation of each
-run folder's first file to the last change of any file in it; flow runs on
-two threads, and its figure is wall time. The benches use 91 CPU minutes in
-all, over the plan's budget of 80: the channel's runs took 20.2 minutes
-against 12.5 in the run of commit 8e6a62c, and the far-end wake-up runs
-13.6 against 9.6, after the stress repairs of attempt 6
-(doc/attempts/device_stress.md) added MIMs, resistor sections and slower
-ramps that ngspice steps through. The longest single run is the shift
-command at one corner, which runs its five levels and the model's block
-runs one after another (6.3 minutes).
+The clean-clone run of `bash .ci/run` named in section 2 took 33.8 minutes
+on 8 cores (249 CPU minutes in all), over the aim of 30, with the unit tests
+in half a minute and the three faults in 7 seconds; the signoff run of the
+drawn array takes under half a minute. The following table gives the
+minutes of each bench of signoff/ntcsar.toml in that run, from the first
+file that a run writes in its folder to the last change of any file in it
+(links left out); each run is one ngspice or Python thread, and flow runs
+on two threads, so its figure is wall time. The benches took 251 minutes in
+all. The longest single run is the shift command at one corner (15.5
+minutes), which runs its five levels, the model's block runs, the self-test
+and the trim's 400 model records one after another; the last run to end was
+the power-on bench at ff_hot, 32.6 minutes after the first run began.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| channel | 11 | 20.2 |
-| shift | 3 | 18.7 |
-| linearity | 10 | 13.9 |
-| wake_far | 6 | 13.6 |
-| powerdown | 10 | 12.1 |
-| offset | 30 | 6.0 |
-| flow | 1 | 4.4 |
-| trim | 1 | 1.3 |
-| logic_smoke | 3 | 0.6 |
-| bias, bias_loop, comparator, topsw_leak, model, logic, reset | 13 | 0.3 |
+| channel | 14 | 61.1 |
+| shift | 3 | 45.5 |
+| linearity | 10 | 42.1 |
+| powerdown | 10 | 38.4 |
+| wake_far | 6 | 37.7 |
+| offset | 30 | 9.7 |
+| poweron | 3 | 7.8 |
+| flow | 1 | 6.8 |
+| logic_smoke | 3 | 1.3 |
+| bias, bias_loop, comparator, topsw_leak, model, logic, reset | 13 | 0.4 |
 
-A run on a machine with 2 cores was not made here; from the CPU minutes it
-should take about 50 minutes.
+The figures grew from the 91 minutes of the run of commit f3f598a for three
+reasons. The machine was slower that day: the channel deck of commit
+3ab8260, run alone with `signoff sim` at tt and 50 percent, took 2.8
+minutes, against 1.8 minutes a channel run in that CI run. Every channel
+bench now starts with a 0.5 us supply ramp, and the channel deck of commit
+d577d20 took 3.5 minutes beside that 2.8 on the same machine. And there are
+more runs: the first-code level of 16720 Ohm at three corners, the power-on
+bench, the model's front-end deck that moves between levels as a wake-up does
+(10.75 us instead of 7.75 us, doc/failures/front-deck-level-jump.md), and
+the trim inside the shift bench. A run on a machine with 2 cores was not
+made here; from the CPU minutes it should take over two hours. Each run is
+one thread either way, and the longest of this run stayed within its own
+time-out (shift 15.5 of 30 minutes, far-end wake-up 6.7 of 20).
 
-The supply ramp at the start of the channel, far-end wake-up and power-down
-benches, and the power-on bench, came after that run. On a shared and loaded
-machine (signoff sim runs of commit e4e106b, one level each), a channel run
-at tt and 50 percent took 258 CPU seconds against 210 for the deck before the
-change run beside it, and a power-down run 187 against 192 seconds. The
-power-on bench took 145, 153 and 118 CPU seconds at tt, ss_cold and ff_hot,
-against 277 to 310 seconds for a channel run on the same machine. The
-far-end run at ss_cold with far = 5 took 615 s of wall time against 276 s
-for far = 89: ngspice took 2192 steps of 9 to 75 fs over 12 ns at the
-falling clock edge after the far wake-up's release (6.81 us), where no logic
-output changes, and the same run with the bootstrap's resistor scaled (make
-bootstrap-temp) took 277 s.

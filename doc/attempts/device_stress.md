@@ -14,7 +14,7 @@ channel.
 | 4 | A PMOS beside each plate's boosted input switch, its gate falling over about 10 ns as gboost rises, so that a plate at VREF starts to track as early as one at VSS | yes | channel 2.19, 1.983 and 2.36 V at tt, ss_cold and ff_hot; power-down 2.22, 1.976 and 2.47 V; worst device the MSB driver's nor2 stack node at wake-up, and bot9 above VREF at ff_hot | clean-clone CI run of commit c3dc5bb, doc/failures/driver-track-kick.md |
 | 5 | A 5 fF MIM from each driver's nor2 stack node to VDDA, and the MSB and bot8 track PMOS twice as wide | yes | channel 2.13, 1.97 and 2.33 V; power-down 2.15, 1.92 and 2.38 V; ss_cold met; worst device now the hold switch's boosted gate (xtopsw.xmh, gate to drain) at tt and ff_hot | clean-clone CI run of commit 8e6a62c |
 | 6 | Each event over 1.98 V at tt found in a rerun of the channel and power-down decks that wrote every saved node, and repaired at its cause: the top and hold switches' gates fed through res_high_po with their own pull-downs; MIMs on the floating stack nodes of the enable, shift and slice gates and of the bootstrap's pull-down; 0.5 um power-down keepers; a 4.5 fF MIM at each logic buffer's output; gboost's ramp through 1.7 MOhm of res_xhigh_po and gtb's through 2600 squares, with a fast return of gtb; track PMOS of 4 and 2 um on the MSB and bot8; 1 um pull-downs on bot7 and bot6; 0.42 um pull-ups on bot2 to bot0 | yes | channel 1.97, 1.92 and 2.26 V; power-down 1.97, 1.82 and 2.31 V; reset entry 1.97, 1.82 and 2.26 V; met at tt and ss_cold | clean-clone CI run of commit f3f598a; doc/failures/hold-switch-start.md, stack-node-kick.md, keeper-wake-kick.md, ctrl-buf-overshoot.md, first-tracking-pull.md |
-| 7 | The MSB's pull-down from 2 to 1.8 um, after the vcm change moved the 50 % level's codes at ss_cold to 511, 572, 512 and the pre-load 511 pulled bot8 0.39 V below VSS | yes | at the pre-load level: 1.84 V at ss_cold (2.02 V at 2 um), 2.20 V at ff_hot (2.18 V); widths of 1.4 to 2 um in doc/failures/preload-after-572-stress.md | CI_RUN |
+| 7 | The MSB's pull-down from 2 to 1.8 um, after the vcm change moved the 50 % level's codes at ss_cold to 511, 572, 512 and the pre-load 511 pulled bot8 0.39 V below VSS | yes | at the pre-load level: 1.84 V at ss_cold (2.02 V at 2 um), 2.20 V at ff_hot (2.18 V); widths of 1.4 to 2 um in doc/failures/preload-after-572-stress.md | clean-clone CI run of commit 6c08e51: 1.84 V at ss_cold and 2.20 V at ff_hot at 50 %, 1.89 V at ss_cold over the levels |
 
 After attempt 6 the rows are met at tt and ss_cold and missed at ff_hot
 (clean-clone CI run of commit f3f598a): device_stress 1.953 to 1.966 V at

@@ -65,3 +65,13 @@ the RC charge and the sinusoidal drift on the alternating record, 4 and 64
 hits a code), which was not kept. The recorded sweep of 100 seeds (make
 usersmile-knots, doc/usersmile-knots.md), started on the same commit and
 finished after that first reading, finds its least at 64 codes too.
+
+The clean-clone CI run of commit 6c08e51 reads the row, on the conversion
+form, at 0.208, 0.137 and 0.240 LSB at tt, ss_cold and ff_hot (model), so
+the row is met and has left the pending list. The pair form, printed beside
+it, read 0.409, 0.225 and 0.332 LSB in the same runs. Between attempt 4 and
+that run the model's front-end deck changed (doc/failures/front-deck-level-jump.md):
+in the CI run of commit c33dfa0 its sampler bow at ss_cold came out at 119
+LSB, an error of the deck's timeline, and the shift bench stopped there; the
+bow now reads 0.013 to 0.028 LSB. That change moved the model's parameters,
+not the estimator, and is not counted as an attempt.
