@@ -1,8 +1,10 @@
 # ============================================================================
-# layout.mk  drawn layout of the DAC array
+# layout.mk  drawn layouts: DAC array, preamplifier, latch
 # ============================================================================
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png comparator-layout
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/cdac_array.gds
 
@@ -12,3 +14,12 @@ build/layout/cdac_array.gds: layout/cdac_array.py
 # committed picture of the array, remade by hand after a layout change
 layout-png: build/layout/cdac_array.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/cdac_array.png
+
+# comparator cells, drawn by Magic's own device generators in batch, one run a cell
+comparator-layout: build/layout/preamp.gds build/layout/latch.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	test -s $@
