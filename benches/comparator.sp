@@ -75,12 +75,10 @@ cwout  cmp    0      5f
 * ends, 1 ns before cmp_clk falls, on the side that the input calls for.
 * Anything else prints 1000 ns.
 .save v(top) v(hold) v(clk) v(out) v(outp) v(outn) v(xpre.tail) v(vdda) i(vddp) i(vddl)
-.save @m.xpre.xmt0.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 run
 let half   = vecmax(v(vdda))/2
-let margin = v(xpre.tail) - @m.xpre.xmt0.msky130_fd_pr__nfet_01v8[vdsat]
 let diff   = v(top) - v(hold)
 let gain   = (v(outp) - v(outn))/(v(top) - v(hold))
 
@@ -117,12 +115,14 @@ if ddn gt dup
   let decision = ddn
 end
 
-* tail headroom and small-signal checks at the same edges
-meas tran mup find margin at=$&tup
-meas tran mdn find margin at=$&tdn
-let tailmargin = mup
-if mdn lt mup
-  let tailmargin = mdn
+* tail voltage and small-signal checks at the same edges; the post script
+* takes the tail's saturation voltage from the sizing table, because an
+* extraction renumbers the devices that an @m probe would name
+meas tran tup_v find v(xpre.tail) at=$&tup
+meas tran tdn_v find v(xpre.tail) at=$&tdn
+let tailv = tup_v
+if tdn_v lt tup_v
+  let tailv = tdn_v
 end
 let tupin = tup - 2n
 meas tran gup  find gain at=$&tupin
@@ -148,7 +148,7 @@ let lsbmv = (base - big)*1e3/256
 echo "decision_rise_ns = $&dup"
 echo "decision_fall_ns = $&ddn"
 echo "decision_ns = $&decision"
-echo "tail_margin_v = $&tailmargin"
+echo "tail_v = $&tailv"
 echo "lsb_mv = $&lsbmv"
 echo "preamp_gain = $&gup"
 echo "preamp_ua = $&preua"
