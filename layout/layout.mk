@@ -2,7 +2,7 @@
 # layout.mk  drawn layouts: DAC array, preamplifier, latch
 # ============================================================================
 
-.PHONY: layout layout-png comparator-layout
+.PHONY: layout layout-png preamp-png comparator-layout
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -11,9 +11,12 @@ layout: build/layout/cdac_array.gds
 build/layout/cdac_array.gds: layout/cdac_array.py
 	$(PYTHON) layout/cdac_array.py $@
 
-# committed picture of the array, remade by hand after a layout change
+# committed pictures, remade by hand after a layout change
 layout-png: build/layout/cdac_array.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/cdac_array.png
+
+preamp-png: build/layout/preamp.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/preamp.png -rd layers=devices -rd size=900
 
 # comparator cells, drawn by Magic's own device generators in batch, one run a cell
 comparator-layout: build/layout/preamp.gds build/layout/latch.gds

@@ -25,7 +25,11 @@ xrlp   VDDA  outp  VSS sky130_fd_pr__res_high_po w=0.35 l=90
 * tt, which cuts the input noise integrated over the band from 0.24 to 0.09
 * LSB rms (model's .noise run, tt) and still settles the MSB step to 0.5 LSB
 * in under 40 ns at ss_cold.
-xcbw   outp  outn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* Drawn as two halves in opposite directions, so that each output carries
+* one bottom plate: 2.21 x 2.21 um each is half of the 3.2 x 3.2 um MIM
+* (area and perimeter terms of the model, within 0.1 %).
+xcbw1  outp  outn sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcbw2  outn  outp sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 
 * ---------------------------------------------------------------- input pair
 * 40 um^2 a device for 1.4 mV of pair offset sigma. 0.125 uA/um at L = 1 um,
