@@ -2,7 +2,7 @@
 # layout.mk  drawn layouts: DAC array, preamplifier, latch
 # ============================================================================
 
-.PHONY: layout layout-png comparator-layout
+.PHONY: layout layout-png latch-png comparator-layout
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -23,3 +23,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	test -s $@
+
+# committed picture of the latch, remade by hand after a layout change
+latch-png: build/layout/latch.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/latch.png \
+	    -rd layers=devices -rd width=1500 -rd height=860
