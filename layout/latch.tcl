@@ -234,13 +234,21 @@ foreach {column x nfet ln pfet lp gate drain} $columns {
     via1 [expr {$x + 0.3}] $d
 }
 
-# tracks
-rect metal2 -1.005  10.35  10.8   10.65
-rect metal2 -1.005  10.95  12.4   11.25
-rect metal2 11.7     7.35  17.2    7.65
-rect metal2 13.3     7.95  18.8    8.25
-rect metal2 14.0     8.55  19.7    8.85
-rect metal2 14.9     9.15  18.1    9.45
+# Tracks. xinn starts over the xinp drain as well, so that both feeds cross
+# the core alike.
+
+#        net   from    to
+foreach {net   x1      x2} {
+         xinp  -1.005  10.8
+         xinn  -1.005  12.4
+         bpi   11.7    17.2
+         bni   13.3    18.8
+         out   14.0    19.7
+         outb  14.9    18.1
+} {
+    set y [dict get $track $net]
+    rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
 via1 -1.005 10.5
 via1  1.005 11.1
 
