@@ -2,11 +2,11 @@
 # layout.mk  drawn layouts: DAC array, preamplifier, latch
 # ============================================================================
 
-.PHONY: layout layout-png preamp-png comparator-layout
+.PHONY: layout layout-png preamp-png latch-png comparator-layout
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdac_array.gds
+layout: build/layout/cdac_array.gds comparator-layout
 
 build/layout/cdac_array.gds: layout/cdac_array.py
 	$(PYTHON) layout/cdac_array.py $@
@@ -16,7 +16,8 @@ layout-png: build/layout/cdac_array.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/cdac_array.png
 
 preamp-png: build/layout/preamp.gds
-	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/preamp.png -rd layers=devices -rd size=900
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/preamp.png \
+	    -rd layers=devices -rd width=900 -rd height=1555
 
 # comparator cells, drawn by Magic's own device generators in batch, one run a cell
 comparator-layout: build/layout/preamp.gds build/layout/latch.gds
@@ -26,3 +27,7 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	test -s $@
+
+latch-png: build/layout/latch.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/latch.png \
+	    -rd layers=devices -rd width=1500 -rd height=860
