@@ -10,7 +10,9 @@ the .ext file has a location, a kind and its terminal nets. A group side is
 picked by the net on the device's gate or on its source or drain (MOS), or
 by a resistor chain that reaches the net (through any net but the rails),
 so dummies, whose gates or ends sit on a rail, fall out. The figure of a
-group is the distance between the centroids of its two sides in um.
+group is the distance between the centroids of its two sides in um, or for
+a pair drawn mirrored about a vertical axis, between one side's centroid
+and the other's mirror image.
 
 The balance of a pair of nets is read from the extracted netlist that the
 other checks simulate (SIGNOFF_NETLIST): the sum of the capacitors on each
@@ -92,8 +94,15 @@ def parse_ext(text):
             quoted = re.findall(r'"([^"]*)"', line)
             if len(quoted) < 3:
                 raise MeasureError(f"line {number}: a device with fewer than two terminals")
-            devices.append({"kind": words[1], "model": words[2], "x": unit * (xl + xh) / 2,
-                            "y": unit * (yl + yh) / 2, "terminals": quoted[1:]})
+            # Magic gives the lower left corner of the gate (or body); the centre
+            # follows from l across and w along, for the upright gates drawn here
+            sizes = dict(re.findall(r"\b([lw])=([0-9.]+)", line))
+            across = float(sizes.get("l", 0)) if words[1] != "rsubckt" else 0.0
+            along = float(sizes.get("w", 0)) if words[1] != "rsubckt" else float(sizes.get("l", 0))
+            if words[1] == "csubckt":
+                across, along = float(sizes.get("w", 0)), float(sizes.get("l", 0))
+            devices.append({"kind": words[1], "model": words[2], "x": unit * (xl + across / 2),
+                            "y": unit * (yl + along / 2), "terminals": quoted[1:]})
     if unit is None:
         raise MeasureError("the .ext file has no scale line")
     if not devices:
@@ -134,13 +143,16 @@ def centroid(devices):
             sum(device["y"] for device in devices) / len(devices))
 
 
-def centroid_distance(devices, model, first, second, by):
+def centroid_distance(devices, model, first, second, by, axis=None):
+    """Distance of the two sides' centroids, or with an axis, of one from the other's mirror image."""
     one, other = side(devices, model, first, by), side(devices, model, second, by)
     if not one or not other:
         raise MeasureError(f"no {model} device on {first if not one else second} ({by})")
     if len(one) != len(other):
         raise MeasureError(f"{model} sides differ in count: {len(one)} on {first}, {len(other)} on {second}")
     (x1, y1), (x2, y2) = centroid(one), centroid(other)
+    if axis is not None:
+        x2 = 2 * axis - x2
     return math.hypot(x1 - x2, y1 - y2), len(one)
 
 
@@ -193,9 +205,12 @@ def imbalance(totals, between, first, second):
 
 # ---------------------------------------------------------------- bench
 def parse_group(text):
+    """NAME:MODEL:NET:NET:gate|terminal|chain, and :mirror for a pair drawn mirrored about the axis."""
     parts = text.split(":")
-    if len(parts) != 5 or parts[4] not in ("gate", "terminal", "chain"):
-        raise MeasureError(f"group {text} is not NAME:MODEL:NET:NET:gate|terminal|chain")
+    if len(parts) == 5:
+        parts.append("centroid")
+    if len(parts) != 6 or parts[4] not in ("gate", "terminal", "chain") or parts[5] not in ("centroid", "mirror"):
+        raise MeasureError(f"group {text} is not NAME:MODEL:NET:NET:gate|terminal|chain[:mirror]")
     return parts
 
 
@@ -212,6 +227,7 @@ def main(argv):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--group", action="append", default=[])
     parser.add_argument("--pair", action="append", default=[])
+    parser.add_argument("--axis", type=float, default=0.0, help="x of the mirror axis, um")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/matching"))
     args = parser.parse_args(argv[1:])
@@ -222,9 +238,11 @@ def main(argv):
         if not args.netlist or not pathlib.Path(args.netlist).is_file():
             raise MeasureError(f"no extracted netlist {args.netlist}")
         devices = parse_ext(extract(args.gds, args.cell, args.folder))
-        for name, model, first, second, by in map(parse_group, args.group):
-            distance, count = centroid_distance(devices, model, first, second, by)
-            lines.append(f"* {name}: {count} devices a side, centroids {distance:.3f} um apart")
+        for name, model, first, second, by, kind in map(parse_group, args.group):
+            axis = args.axis if kind == "mirror" else None
+            distance, count = centroid_distance(devices, model, first, second, by, axis)
+            what = "one centroid from the other's mirror image" if axis is not None else "centroids"
+            lines.append(f"* {name}: {count} devices a side, {what} {distance:.3f} um apart")
             lines.append(f"centroid_{name}_um = {distance:.4f}")
             worst_distance = max(worst_distance, distance)
         totals, between = net_capacitance(pathlib.Path(args.netlist).read_text(), args.cell)

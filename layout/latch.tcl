@@ -307,6 +307,21 @@ foreach {name layer x y} {
     port make
 }
 
+# ---------------------------------------------------------------- inner nets
+# Labels on the metal1 wires give the inner nets their schematic names, so
+# that the extraction that benches/matching.py reads names the pairs it
+# compares.
+foreach {name x y} {
+    tail  0.5    1.8
+    dinp -1.795  4.0
+    dinn  1.795  4.0
+    xinp -1.005  9.0
+    xinn  1.005  9.0
+} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c metal1
+}
+
 # ---------------------------------------------------------------- write
 
 select top cell

@@ -367,6 +367,14 @@ port inn   metal2 15.8 $y_in_high
 port outn  metal2 [expr {-$x_out}] 30.0
 port outp  metal2 $x_out 30.0
 
+# ---------------------------------------------------------------- inner nets
+# Labels on the tracks give the inner nets their schematic names, so that
+# the extraction that benches/matching.py reads names the pairs it compares.
+foreach {name y} [list tail $y_tail dn $y_d_high dp $y_d_low] {
+    box [um -10.0] [um $y] [um -10.0] [um $y]
+    label $name c metal2
+}
+
 # ---------------------------------------------------------------- output
 select top cell
 gds write ../preamp.gds

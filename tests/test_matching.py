@@ -56,9 +56,25 @@ def test_distance_is_in_microns_on_both_axes():
 def test_terminal_picks_by_source_or_drain():
     devices = matching.parse_ext(ext([(NFET, 0.0, 0.0, "VDDA", "dn", "outn"), (NFET, 1.0, 0.0, "VDDA", "outp", "dp"),
                                       (NFET, 2.0, 0.0, "VDDA", "dp", "outp"), (NFET, 3.0, 0.0, "VDDA", "outn", "dn")]))
-    assert [device["x"] for device in matching.side(devices, NFET, "dn", "terminal")] == pytest.approx([0.0, 3.0], abs=0.01)
+    # centres sit half a gate length (l = 1 um) right of Magic's corner
+    assert [device["x"] for device in matching.side(devices, NFET, "dn", "terminal")] == pytest.approx([0.5, 3.5])
     assert matching.side(devices, NFET, "VDDA", "terminal") == []
     assert matching.centroid_distance(devices, NFET, "dn", "dp", "terminal")[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_mirrored_pair_reads_zero_about_its_axis_and_its_offset_otherwise():
+    # gates of 1 um from -2 to -1 um and from 1 to 2 um: mirror images about x = 0
+    devices = matching.parse_ext(ext([(NFET, -2.0, 0.0, "inp", "t", "dp"), (NFET, 1.0, 0.0, "inn", "t", "dn")]))
+    assert matching.centroid_distance(devices, NFET, "inp", "inn", "gate")[0] == pytest.approx(3.0, abs=1e-6)
+    assert matching.centroid_distance(devices, NFET, "inp", "inn", "gate", axis=0.0)[0] == pytest.approx(0.0, abs=1e-6)
+    assert matching.centroid_distance(devices, NFET, "inn", "inp", "gate", axis=0.0)[0] == pytest.approx(0.0, abs=1e-6)
+    shifted = matching.parse_ext(ext([(NFET, -2.0, 0.0, "inp", "t", "dp"), (NFET, 1.5, 0.4, "inn", "t", "dn")]))
+    assert matching.centroid_distance(shifted, NFET, "inp", "inn", "gate", axis=0.0)[0] == pytest.approx(
+        (0.5 ** 2 + 0.4 ** 2) ** 0.5, abs=1e-6)
+    assert matching.parse_group("input:m:inp:inn:gate:mirror")[5] == "mirror"
+    assert matching.parse_group("input:m:inp:inn:gate")[5] == "centroid"
+    with pytest.raises(matching.MeasureError):
+        matching.parse_group("input:m:inp:inn:gate:sideways")
 
 
 def test_resistor_chain_follows_its_joint_and_stops_at_the_rail():
