@@ -19,7 +19,11 @@ BENCHES = {
     "reset": ("tests/rtl/ntcsar_ctrl_reset_tb.sv", "ntcsar_ctrl_reset_tb", "unknowns", "unknown output at "),
 }
 
-SUMMARY = re.compile(r"^summary: checks=(\d+) ([a-z_]+)=(\d+)$")
+SUMMARY = re.compile(r"^summary: checks=(\d+) ([a-z_]+)=(\d+)((?: [a-z_]+=\d+)*)$")
+DRAWS = re.compile(r" draws=(\d+) failed_draws=(\d+)$")
+
+# The reset test must start the flops at random levels this many times.
+MIN_DRAWS = 20
 
 
 class BenchError(Exception):
@@ -56,6 +60,27 @@ def parse(text, figure, miss_prefix):
     return count
 
 
+def parse_draws(text):
+    """Failed draws of the reset test's random flop states.
+
+    The summary, which parse has read, gives the draws and the failed ones,
+    and each failed draw has its own line.
+    """
+    summary = [line.rstrip() for line in text.splitlines() if line.startswith("summary:")]
+    match = DRAWS.search(summary[-1]) if summary else None
+    if not match:
+        raise BenchError("no count of draws in the summary")
+    draws, failed = int(match.group(1)), int(match.group(2))
+    if draws < MIN_DRAWS:
+        raise BenchError(f"{draws} draws, want at least {MIN_DRAWS}")
+    if failed > draws:
+        raise BenchError(f"{failed} failed draws in {draws}")
+    named = sum(line.startswith("draw failed: ") for line in text.splitlines())
+    if named != failed:
+        raise BenchError(f"{named} failed draws named against a count of {failed}")
+    return failed
+
+
 # ---------------------------------------------------------------- run
 def run(name, directory, testbench=None, top=None):
     default_bench, default_top, figure, miss_prefix = BENCHES[name]
@@ -76,7 +101,10 @@ def run(name, directory, testbench=None, top=None):
     log.write_text(simulation.stdout + simulation.stderr)
     if simulation.returncode != 0:
         raise BenchError(f"vvp exited with {simulation.returncode}, see {log}")
-    return figure, parse(simulation.stdout, figure, miss_prefix)
+    figures = {figure: parse(simulation.stdout, figure, miss_prefix)}
+    if name == "reset":
+        figures["failed_draws"] = parse_draws(simulation.stdout)
+    return figures
 
 
 def main(argv=None):
@@ -92,11 +120,12 @@ def main(argv=None):
         print("rtl_bench: no --dir and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figure, count = run(args.bench, pathlib.Path(folder), args.testbench, args.top)
+        figures = run(args.bench, pathlib.Path(folder), args.testbench, args.top)
     except (BenchError, OSError) as error:
         print(f"rtl_bench: {args.bench}: {error}", file=sys.stderr)
         return 1
-    print(f"{figure} = {count}")
+    for figure, count in figures.items():
+        print(f"{figure} = {count}")
     return 0
 
 

@@ -156,6 +156,21 @@ module ntcsar_ctrl (
     // ------------------------------------------------------------------------
 
     logic [9:0] found, preload;
+    logic       entry_in_order;
+
+    // Levels that every ordered entry has at its count. Flops that power up
+    // at random can start an entry without them, with plates above the count
+    // still up, the top switch open or the analog down, and such an entry is
+    // started again from its first count. An entry that began in order never
+    // loses them.
+    always_comb begin
+        if (count == DRIVERS_ON)
+            entry_in_order = !pd_a;
+        else
+            entry_in_order = !pd_a && drv_en && (count == 4'd0 || top_samp)
+                             && (dac & ~(10'h3FF >> count)) == 10'd0
+                             && count <= 4'd11 && (count != 4'd11 || shift_dn);
+    end
 
     always_comb begin
         found   = (code & 10'b11_1111_1110) | {9'd0, ~cmp};
@@ -208,6 +223,7 @@ module ntcsar_ctrl (
                 if (stop) begin
                     phase_next = ENTRY;
                     count_next = drv_en ? 4'd0 : DRIVERS_ON;
+                    pd_a_next  = 1'b0;
                     fast_next  = 1'b1;
                 end else if (count == 4'd0 && stretch != 2'd0) begin
                     stretch_next = stretch - 2'd1;
@@ -275,7 +291,11 @@ module ntcsar_ctrl (
             // cycle, MSB first, so the top plate is never pulled below VSS.
             ENTRY: begin
                 count_next = count + 4'd1;
-                if (count == DRIVERS_ON) begin
+                if (!entry_in_order) begin
+                    count_next = drv_en ? 4'd0 : DRIVERS_ON;
+                    pd_a_next  = 1'b0;
+                    fast_next  = 1'b1;
+                end else if (count == DRIVERS_ON) begin
                     drv_next = 1'b1;
                 end else if (count <= 4'd9) begin
                     dac_next[4'd9 - count] = 1'b0;

@@ -54,6 +54,29 @@ def test_reset_count_needs_its_miss_lines():
         rtl_bench.parse("unknown output at 5.0 ns, x\nsummary: checks=9 unknowns=0\n", *RESET)
 
 
+# ---------------------------------------------------------------- random draws
+def test_failed_draws_counted():
+    log = ("draw failed: draw 3 (phase 1, count 6, dac 674, pd 0): a plate rose at 5.0 ns\n"
+           "draw failed: draw 9 (phase 2, count 4, dac 12, pd 1): cmp_clk high at 9.0 ns\n"
+           "summary: checks=900 unknowns=0 draws=24 failed_draws=2\n")
+    assert rtl_bench.parse(log, *RESET) == 0
+    assert rtl_bench.parse_draws(log) == 2
+    assert rtl_bench.parse_draws("summary: checks=900 unknowns=0 draws=20 failed_draws=0\n") == 0
+
+
+@pytest.mark.parametrize("log", [
+    "summary: checks=900 unknowns=0\n",                                      # no draws
+    "summary: checks=900 unknowns=0 draws=19 failed_draws=0\n",              # too few draws
+    "summary: checks=900 unknowns=0 draws=24 failed_draws=25\n",
+    "summary: checks=900 unknowns=0 draws=24 failed_draws=1\n",              # count without a name
+    "draw failed: draw 3: a plate rose\nsummary: checks=900 unknowns=0 draws=24 failed_draws=0\n",
+    "summary: checks=900 unknowns=0 draws=24 failed=0\n",                    # garbled field
+])
+def test_draw_counts_that_disagree_fail(log):
+    with pytest.raises(rtl_bench.BenchError):
+        rtl_bench.parse_draws(log)
+
+
 # ---------------------------------------------------------------- whole runs
 def bench(tmp_path, testbench, top):
     return subprocess.run([sys.executable, str(SCRIPT), "logic", "--dir", str(tmp_path),
