@@ -6,8 +6,11 @@
 
 The flow runs from synthesis to the final database in FOLDER/orfs. The
 routed design is then timed in one OpenROAD session for each corner, with
-parasitics extracted by OpenRCX and a 5 percent derate. Leakage is read at
-the typical corner. Without FOLDER, SIGNOFF_DIR is used.
+parasitics extracted by OpenRCX and a 5 percent derate. Leakage and power
+are read at the typical corner, power both at the default switching
+activity and at the activity of the logic testbench's alternating
+conversions, simulated in Icarus on the final netlist. Without FOLDER,
+SIGNOFF_DIR is used.
 """
 
 import os
@@ -26,6 +29,14 @@ CONFIG  = ROOT / "flow" / "config.mk"
 SDC     = ROOT / "flow" / "ntcsar_ctrl.sdc"
 THREADS = 2
 
+sys.path.insert(0, str(ROOT / "benches"))
+import rtl_bench  # noqa: E402
+
+# logic testbench, and the design's instance in it, which is the VCD's scope
+TESTBENCH     = ROOT / "tests" / "rtl" / "ntcsar_ctrl_tb.sv"
+TESTBENCH_TOP = "ntcsar_ctrl_tb"
+SCOPE         = f"{TESTBENCH_TOP}/dut"
+
 SESSION = """\
 read_db {odb}
 read_liberty {liberty}
@@ -41,7 +52,13 @@ check_setup -verbose > {folder}/checks.rpt
 report_checks -path_delay max -group_path_count 10 -digits 4 > {folder}/setup.rpt
 report_checks -path_delay min -group_path_count 10 -digits 4 > {folder}/hold.rpt
 report_power -digits 4 > {folder}/power.rpt
-check_antennas
+{activity}check_antennas
+"""
+
+ACTIVITY = """\
+read_vcd -scope {scope} {vcd}
+report_activity_annotation > {folder}/activity.rpt
+report_power -digits 4 > {folder}/power_activity.rpt
 """
 
 
@@ -60,6 +77,37 @@ def read(path):
     if not path.is_file():
         raise FlowError(f"missing report {path}")
     return path.read_text(errors="replace")
+
+
+# ---------------------------------------------------------------- activity
+def simulate_activity(netlist, folder):
+    """VCD of the logic testbench's alternating conversions on the netlist.
+
+    The final netlist runs with the kit's functional cell models at zero
+    delay, and every check of the window must pass.
+    """
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    sources = [models / "primitives.v", models / "sky130_fd_sc_hd.v", netlist, TESTBENCH]
+    for source in sources:
+        if not source.is_file():
+            raise FlowError(f"missing {source}")
+
+    folder.mkdir()
+    image = folder / "activity.vvp"
+    vcd = folder / "activity.vcd"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", TESTBENCH_TOP,
+         "-o", str(image)] + [str(source) for source in sources], folder / "compile.log")
+    run(["vvp", "-n", str(image), f"+activity={vcd}"], folder / "activity.log")
+
+    try:
+        failures = rtl_bench.parse(read(folder / "activity.log"), "failures", "FAIL at ")
+    except rtl_bench.BenchError as error:
+        raise FlowError(f"activity run: {error}")
+    if failures:
+        raise FlowError(f"activity run: {failures} failed checks on the final netlist")
+    if not vcd.is_file():
+        raise FlowError("the activity run wrote no VCD")
+    return vcd
 
 
 def main(argv):
@@ -98,7 +146,7 @@ def main(argv):
                 raise FlowError(f"one Liberty file expected at the {corner} corner: {files}")
 
         # synthesis to final database, always from a clean folder
-        for stale in [work] + [folder / corner for corner in libraries]:
+        for stale in [work, folder / "activity"] + [folder / corner for corner in libraries]:
             shutil.rmtree(stale, ignore_errors=True)
         folder.mkdir(parents=True, exist_ok=True)
         run(make + ["finish"], folder / "flow.log", env=environment)
@@ -106,12 +154,16 @@ def main(argv):
         if not odb.is_file():
             raise FlowError(f"the flow left no {odb}")
 
-        # timing, one corner a session
+        # switching of the final netlist in the logic testbench
+        vcd = simulate_activity(pathlib.Path(settings["RESULTS_DIR"]) / "6_final.v", folder / "activity")
+
+        # timing, one corner a session, and power at the typical one
         for corner, liberty in libraries.items():
             reports = folder / corner
             reports.mkdir()
+            activity = ACTIVITY.format(scope=SCOPE, vcd=vcd, folder=reports) if corner == "typical" else ""
             script = reports / "session.tcl"
-            script.write_text(SESSION.format(odb=odb, liberty=liberty, sdc=SDC,
+            script.write_text(SESSION.format(odb=odb, liberty=liberty, sdc=SDC, activity=activity,
                                              rcx=settings["RCX_RULES"], folder=reports))
             run(["openroad", "-no_init", "-threads", str(THREADS), "-exit", str(script)],
                 reports / "session.log")
@@ -127,7 +179,12 @@ def main(argv):
         for corner in ("slow", "fast"):
             figures[f"setup_slack_{corner}_ns"] = flow_reports.worst_slack(read(folder / corner / "setup.rpt"))
             figures[f"hold_slack_{corner}_ns"] = flow_reports.worst_slack(read(folder / corner / "hold.rpt"))
-        figures["leakage_nw"] = flow_reports.leakage_nw(read(folder / "typical" / "power.rpt"))
+        typical = folder / "typical"
+        figures["leakage_nw"] = flow_reports.leakage_nw(read(typical / "power.rpt"))
+        figures["power_default_uw"] = flow_reports.power_uw(read(typical / "power.rpt"))
+        figures["power_activity_uw"] = flow_reports.power_uw(read(typical / "power_activity.rpt"))
+        figures["activity_pins"], figures["unannotated_pins"] = flow_reports.activity_pins(
+            read(typical / "session.log"), read(typical / "activity.rpt"))
 
     except (FlowError, ReportError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -141,6 +198,10 @@ def main(argv):
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"leakage_nw = {figures['leakage_nw']:.2f}")
+    print(f"power_default_uw = {figures['power_default_uw']:.2f}")
+    print(f"power_activity_uw = {figures['power_activity_uw']:.2f}")
+    print(f"activity_pins = {figures['activity_pins']}")
+    print(f"unannotated_pins = {figures['unannotated_pins']}")
     return 0
 
 

@@ -45,14 +45,14 @@ def require_empty(text, what):
         raise ReportError(f"{what}: {lines[0].strip()}")
 
 
-# ---------------------------------------------------------------- leakage
+# ---------------------------------------------------------------- power
 POWER_HEADER = ["Group", "Internal", "Switching", "Leakage", "Total"]
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 POWER_TOTAL = re.compile(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+")
 
 
-def leakage_nw(text):
-    """Leakage of the Total row of report_power, converted from W to nW."""
+def power_total(text):
+    """Internal, switching, leakage and total of report_power, in W."""
     lines = text.splitlines()
     headers = [index for index, line in enumerate(lines) if line.split() == POWER_HEADER]
     if len(headers) != 1:
@@ -64,10 +64,64 @@ def leakage_nw(text):
     totals = [match for match in totals if match]
     if len(totals) != 1:
         raise ReportError(f"{len(totals)} Total rows in the power report")
-    leakage = float(totals[0].group(3))
-    if leakage < 0:
-        raise ReportError("negative leakage")
-    return leakage * 1e9
+    values = [float(number) for number in totals[0].groups()]
+    if min(values) < 0:
+        raise ReportError("negative power in the Total row")
+    internal, switching, leakage, total = values
+    if abs(internal + switching + leakage - total) > 1e-3 * total + 1e-12:
+        raise ReportError("the Total row does not add up")
+    return values
+
+
+def leakage_nw(text):
+    """Leakage of the Total row of report_power, converted from W to nW."""
+    return power_total(text)[2] * 1e9
+
+
+def power_uw(text):
+    """Total power of report_power, converted from W to uW."""
+    total = power_total(text)[3]
+    if total == 0:
+        raise ReportError("zero total power")
+    return total * 1e6
+
+
+# ---------------------------------------------------------------- activity
+ANNOTATED = re.compile(r"^Annotated (\d+) pin activities\.$", re.MULTILINE)
+ANNOTATION_ROW = re.compile(r"^([a-z_]+)\s+(\d+)$")
+VCD_PERIOD = re.compile(r"STA-1452|STA-1453|vcd period|no vcd transitions")
+
+
+def activity_pins(log, annotation):
+    """Pins that took their activity from the VCD, and pins left without.
+
+    log is the session's output, which holds read_vcd's count and its
+    clock warnings, and annotation is report_activity_annotation's table.
+    A VCD that annotates nothing, or whose clock is not the SDC's, fails.
+    """
+    counts = ANNOTATED.findall(log)
+    if len(counts) != 1:
+        raise ReportError(f"{len(counts)} read_vcd counts in the session log, one expected")
+    if VCD_PERIOD.search(log):
+        raise ReportError("the VCD's clock differs from the SDC's")
+
+    origins = {}
+    for line in annotation.splitlines():
+        if not line.strip():
+            continue
+        match = ANNOTATION_ROW.match(line.strip())
+        if not match:
+            raise ReportError(f"unreadable annotation line: {line.strip()}")
+        origins[match.group(1)] = int(match.group(2))
+    if "unannotated" not in origins:
+        raise ReportError("no unannotated count in the annotation report")
+
+    annotated = int(counts[0])
+    if origins.get("vcd", 0) != annotated:
+        raise ReportError(f"read_vcd annotated {annotated} pins, the report gives {origins.get('vcd', 0)}")
+    if annotated == 0:
+        raise ReportError("the VCD annotated no pin")
+    return annotated, origins["unannotated"]
 
 
 # ---------------------------------------------------------------- violations

@@ -87,6 +87,62 @@ def test_power_report_in_other_units_or_cut_fails():
         flow_reports.leakage_nw(text.replace("1.8750e-09", "1.87x0e-09"))
 
 
+# ---------------------------------------------------------------- power
+def test_total_power_in_microwatts():
+    assert flow_reports.power_uw(case("power.rpt")) == pytest.approx(37.602, rel=1e-9)
+
+
+def test_power_report_that_does_not_add_up_or_is_zero_fails():
+    text = case("power.rpt")
+    with pytest.raises(ReportError):
+        flow_reports.power_uw(text.replace("3.7602e-05 100.0%", "7.5204e-05 100.0%"))
+    with pytest.raises(ReportError):
+        flow_reports.power_uw(text.replace("3.7602e-05 100.0%", "3.7602e-05x 100.0%"))
+    zero = "\n".join(line if not line.startswith("Total") else
+                     "Total                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00 100.0%"
+                     for line in text.splitlines())
+    with pytest.raises(ReportError):
+        flow_reports.power_uw(zero)
+    with pytest.raises(ReportError):
+        flow_reports.power_uw("")
+
+
+# ---------------------------------------------------------------- activity
+READ_VCD = "[INFO RCX-0045] Extract 480 nets\nAnnotated 1716 pin activities.\n"
+
+
+def test_activity_pins_counted():
+    assert flow_reports.activity_pins(READ_VCD, case("activity.rpt")) == (1716, 0)
+    log = "Annotated 35 pin activities.\n"
+    assert flow_reports.activity_pins(log, "vcd            35\nunannotated  1681\n") == (35, 1681)
+
+
+def test_activity_that_did_not_take_fails():
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins("Annotated 0 pin activities.\n", "unannotated  1716\n")
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins("[INFO ORD-0030] Using 2 thread(s).\n", case("activity.rpt"))
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD + READ_VCD, case("activity.rpt"))
+
+
+def test_activity_report_that_disagrees_or_is_garbled_fails():
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD.replace("1716", "1715"), case("activity.rpt"))
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD, "vcd          17x6\nunannotated     0\n")
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD, "vcd          1716\n")
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD, "")
+
+
+def test_vcd_clock_off_the_sdc_period_fails():
+    warning = "[WARNING STA-1452] clock clk vcd period 250.000 differs from SDC clock period 125.000\n"
+    with pytest.raises(ReportError):
+        flow_reports.activity_pins(READ_VCD + warning, case("activity.rpt"))
+
+
 # ---------------------------------------------------------------- violations
 def test_route_violations_counted():
     assert flow_reports.route_violations(case("route_drc.rpt"), case("route.log")) == 2

@@ -26,6 +26,11 @@ module ntcsar_ctrl_tb;
     // The clock stops in its low phase while clock_on is low.
     bit clock_on = 1'b1;
 
+    // With +activity=FILE the run dumps the design's switching over the
+    // alternating conversions to FILE and ends there.
+    string activity_file;
+    bit    activity = $value$plusargs("activity=%s", activity_file);
+
     always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
 
     // ------------------------------------------------------------------------
@@ -448,6 +453,15 @@ module ntcsar_ctrl_tb;
         #1;
         check(data === 10'd0 && shifted === 1'b0 && valid === 1'b0, "output register cleared in reset");
 
+        // A netlist's flops start unknown, and its gates do not read an
+        // unknown phase as SLEEP, so the activity run clears the sequencer
+        // at the first falling edge as the RTL does.
+        if (activity) begin
+            force dut.core_rst_n = 1'b0;
+            @(negedge clk);
+            #1 release dut.core_rst_n;
+        end
+
         repeat (RESET_CYCLES) after_rise();
         reset_applied = 1'b1;
         check(!$isunknown(outputs), "no unknown output in reset");
@@ -467,12 +481,32 @@ module ntcsar_ctrl_tb;
         is_ready       = 1'b0;
         wake_up(1'b0);
 
-        // alternation, 300 and 700
+        // alternation at four levels, six plain and six shifted conversions
+        if (activity) begin
+            $dumpfile(activity_file);
+            $dumpvars(0, dut);
+        end
         repeat (4) convert(0, 1'b0);
         check(last_code == 300 && !last_shifted, "300 converted plain");
         vin = 700;
         repeat (3) convert(0, 1'b0);
         check(last_code == 761 && last_shifted, "700 converted shifted to 761");
+        vin = 100;
+        repeat (2) convert(0, 1'b0);
+        check(last_code == 161 && last_shifted, "100 converted shifted to 161");
+        vin = 900;
+        repeat (3) convert(0, 1'b0);
+        check(last_code == 900 && !last_shifted, "900 converted plain");
+
+        // The activity run ends with the window, because $dumpoff would
+        // write every signal unknown and read as half a transition each.
+        if (activity) begin
+            $dumpflush;
+            $display("summary: checks=%0d failures=%0d", passed + failed, failed);
+            $finish(0);
+        end
+        convert(0, 1'b0);
+        check(last_code == 961 && last_shifted, "900 converted shifted to 961");
 
         // every conversion plain with shift_en low
         fork #200 shift_en = 1'b0; join_none
