@@ -99,6 +99,12 @@ after which the logic is cleared and the next wake-up pre-loads mid-scale.
 This takes at most 16 cycles, so RST_N must be held low for 16 cycles with
 CLK running.
 
+Flops that power up at random may hold a conversion or an entry. A
+conversion is left as above, and an entry whose levels do not match its count
+(plates above the count still up, the top switch open, the drivers off or
+the analog down) starts again from its first count, so it also ends within
+the 16 cycles.
+
 3.4 Power-on
 ------------
 
@@ -203,26 +209,38 @@ tt with alpha stepping by the variation measured on transistors; with alpha
 stepping by its 0.05 LSB bound instead, the gate holds back most corrections
 and 2 percent of converters with a missing bot8 unit are halved.
 
-The following table gives the figures of the logic. They come from the
-stock flow on sky130hd with a 5 percent derate, and from Icarus for the
-benches.
+The following table gives the figures of the logic. Unlike the rest of
+this section, they come from the commit that restarts an entry powered up
+out of order (section 3.3): the Icarus benches (`signoff sim
+signoff/ntcsar.toml logic` and `reset`) and the flow bench (`signoff sim
+signoff/ntcsar.toml flow --corner tt`), which runs the stock flow on sky130hd
+and times it with a 5 percent derate.
 
-=========================================== ========= ======= =====================
-Figure                                      Value     Limit   Source
-=========================================== ========= ======= =====================
-Logic testbench, failed checks              0         0       RTL in Icarus
-Reset test, unknown outputs                 0         0       RTL in Icarus
-Routing and DRC violations                  0         0       routed logic
-Setup slack, slow (ss, 100 C, 1.60 V)       2.23 ns   0       routed logic, OpenRCX
-Hold slack, slow                            0.40 ns   0       routed logic, OpenRCX
-Setup slack, fast (ff, -40 C, 1.95 V)       3.87 ns   0       routed logic, OpenRCX
-Hold slack, fast                            0.17 ns   0       routed logic, OpenRCX
-Leakage, typical library                    1.91 nW           routed logic
-Power at 8 MHz, typical library             84.6 uW           flow's power report
-=========================================== ========= ======= =====================
+============================================= ========= ======= ===============================
+Figure                                        Value     Limit   Source
+============================================= ========= ======= ===============================
+Logic testbench, failed checks                0         0       RTL in Icarus
+Reset test, unknown outputs                   0         0       RTL in Icarus
+Reset test, random draws failed of 32         0         0       RTL in Icarus
+Routing and DRC violations                    0         0       routed logic
+Setup slack, slow (ss, 100 C, 1.60 V)         2.17 ns   0       routed logic, OpenRCX
+Hold slack, slow                              0.37 ns   0       routed logic, OpenRCX
+Setup slack, fast (ff, -40 C, 1.95 V)         3.87 ns   0       routed logic, OpenRCX
+Hold slack, fast                              0.16 ns   0       routed logic, OpenRCX
+Leakage, typical library                      2.16 nW           routed logic
+Power at 8 MHz, default activity              41.2 uW           routed logic
+Power at 8 MHz, simulated activity            51.1 uW           routed logic, final netlist
+============================================= ========= ======= ===============================
 
-The logic power is OpenROAD's estimate at the flow's default switching
-activity, not a simulation of the conversion sequence.
+Both powers are OpenSTA's at the typical library with the extracted
+parasitics. The default figure propagates OpenSTA's default activity from the
+inputs. The simulated figure takes the switching of every cell pin (1795 of
+1795) from a VCD of the logic testbench's twelve alternating conversions at
+300, 700, 100 and 900 LSB, six plain and six shifted, run in Icarus on the
+final netlist with the kit's cell models at zero delay. The default figure is
+no bound on the simulated one, and it moves with the netlist. The same flow
+bench on the RTL before that change read 84.6 uW at the default activity
+and 53.7 uW at the simulated one.
 
 Four rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
@@ -239,10 +257,10 @@ the power-on.
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
-24.0 uA at 1.8 V (43.2 uW), the logic's 84.6 uW, fs = 500 kS/s and the
-model's lowest SNDR of 60.98 dB over ten mismatch samples (ENOB 9.84), it is
-128 uW / (914 x 500 kS/s) = 280 fJ a conversion step. The logic's estimate
-is two thirds of the total.
+24.0 uA at 1.8 V (43.2 uW), the logic's 51.1 uW at the simulated activity of
+section 4, fs = 500 kS/s and the model's lowest SNDR of 60.98 dB over ten
+mismatch samples (ENOB 9.84), it is 94.3 uW / (914 x 500 kS/s) = 206 fJ a
+conversion step. The logic is just over half of the total.
 
 6. Curves
 =========

@@ -80,7 +80,10 @@ first, then the shift plate, then pd_a, after which the logic is cleared and
 the next wake-up pre-loads mid-scale. This takes at most 16 cycles, so RST_N
 must be held low for 16 cycles with CLK running. A shorter pulse is still
 taken, and the entry then finishes after release. In power-down the reset
-moves no analog output.
+moves no analog output. Flops that power up at random are cleared the same
+way: an entry whose levels do not match its count starts again from its
+first count, and the reset test starts every flop at random levels in 32
+draws.
 
 The DAC array is drawn in common centroid by layout/cdac_array.py (gdstk): 31 x
 35 units of 1.5 x 1.5 um at a pitch of 3.35 x 3.0 um in a ring of 136 dummies,
@@ -230,7 +233,10 @@ make test           # the test command: unit tests, logic testbench, signoff run
 `make demo` converts at the typical corner at the five levels and prints the
 plain and shifted codes, and `make tables` rebuilds the sizing tables. `make flow`
 runs the kit's stock OpenROAD flow on the logic into build/flow and prints the
-figures of the flow bench (flow/flow.py). `make datasheet-plots RUN=...` draws
+figures of the flow bench (flow/flow.py). The flow bench also runs the logic
+testbench's alternating conversions on the final netlist in Icarus, with the
+kit's cell models, and reports the logic power at that switching beside the
+power at OpenSTA's default activity. `make datasheet-plots RUN=...` draws
 the datasheet's curves from the folder of a whole `signoff run` (it needs
 matplotlib, which CI does not install). Seven targets make runs that are too
 long for CI and record their results, failures too:
