@@ -42,8 +42,10 @@ unit: build
 # Every configuration in signoff/ is run whole; each must end PASS or OPEN.
 signoff: build
 	$(SIGNOFF) run signoff/cdac.toml | tee build/signoff-cdac.log
+	$(SIGNOFF) run signoff/comparator.toml | tee build/signoff-comparator.log
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff-cdac.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff-comparator.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
