@@ -32,9 +32,9 @@ xmsq   vin   gi     q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmpc   VDDA  gi     p    p    sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ precharge; holds P while gi charges, so Q is never light
 
 * ---------------------------------------------------------------- gate connection
-* xmhu at l = 1 let a second state hold at ff_hot with track low (gi 0.75 V,
-* h near Q, xmpg on against the pull-down). At l = 0.5 it keeps h at P
-* while gi is below about a threshold, and the kick still wins nine to one.
+* xmhu keeps h at P while gi is below about a threshold, so that no second
+* state holds gi half on with track low, and the kick still wins nine to
+* one (doc/failures/bootstrap-half-on.md).
 xmpg   gi    h      p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ fast inner loop, so Cb keeps its charge
 xmhu   h     gi     p    p    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4  $ H to P while gi is low, loses to the kick
 xmhq1  h     k      q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ kick: H to Q at track rise
@@ -54,10 +54,10 @@ xmgd   n1    trackb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0
 * tt gboost passes 0.6 V 10 ns after track rises and 2.5 V after 54 ns
 * (power-down bench). Every plate follows its gate, and the first tracking
 * after wake-up, which moves plates from the kept code to vin, lifts the top
-* plate slowly enough that a plate already at vin stays near it. With 420
-* kOhm (a 10 ns ramp) such a plate rose 0.35 V above VREF. A res_high_po of
-* the same resistance loaded gi with its own capacitance and cut the boost
-* from 1.50 to 1.27 V above vin, which bowed the sampler's transfer.
+* plate slowly enough that a plate already at vin stays near it
+* (doc/failures/first-tracking-pull.md). res_xhigh_po, not res_high_po,
+* because a resistor this long in res_high_po loads gi with its own
+* capacitance and cuts the boost.
 xrg1   gi   gb1    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xrg2   gb1  gb2    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xrg3   gb2  gboost VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100

@@ -53,18 +53,14 @@ xmdis  mid   sampb VSS VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0
 * The switches' gates are fed from gate through res_high_po, so that a
 * switch that closes with its two sides far apart (top and hold left near
 * VSS by an unknown start, with vcm up) passes only the current its plate
-* can take at a few tenths of a volt of overdrive: a gate that boosted in
-* 0.5 ns put 2.13 V across the hold switch and 2.01 V across the top
-* switches. The hold switch's gate gh (600 kOhm into its gate and 50 fF)
-* reaches 90 % 76 to 119 ns after top_samp rises, the top switches' gate gt
-* (210 kOhm into their 50 fF) 9 to 16 ns after it (power-down bench, tt);
-* the top plate follows in 5 ns, and plates that go to VSS at the same
-* reset pull it below VSS if gt is as slow as gh. In operation top and
-* hold are within a few LSB of vcm when the switches close, 500 ns before
-* the sampling edge. The opening edge, which samples, does not pass the
-* resistors: a copy of the cascoded pull-down discharges each gate, with
-* loads of about 50 fF on both. (res_xhigh_po, with a sixth of the length,
-* stopped ngspice at the opening edge in the model's offset deck at ff_hot.)
+* can take at a few tenths of a volt of overdrive
+* (doc/failures/hold-switch-start.md). gh (600 kOhm into 50 fF) reaches
+* 90 % 76 to 119 ns after top_samp rises, and gt (210 kOhm into 50 fF) 9 to
+* 16 ns after it (power-down bench, tt), so the top plate follows its own
+* gate. In operation top and hold are within a few LSB of vcm when the
+* switches close, 500 ns before the sampling edge. The opening edge, which
+* samples, does not pass the resistors: a copy of the cascoded pull-down
+* discharges each gate, with loads of about 50 fF on both.
 xrgh1  gate  gh1   VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xrgh2  gh1   gh2   VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xrgh3  gh2   gh    VSS sky130_fd_pr__res_high_po w=0.35 l=215
