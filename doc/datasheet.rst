@@ -150,45 +150,47 @@ the record resolves is left untrimmed.
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run of commit 6c08e51
-(`bash .ci/run`, `signoff run` on both configurations) at the corners tt
-(27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and
-ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF equal to
-VDDA. The source says whether a figure comes from the transistor schematic
-with the extracted DAC array, from the schematic alone, from the extracted
-array alone, from the Python model fed by block runs at the corner, or from
-the logic. The input levels are 5, 27, 50, 73 and 89 percent of full scale.
+The figures below come from the clean-clone CI run of commit 5056353
+(`bash .ci/run`, `signoff run` on the three configurations) at the corners
+tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors)
+and ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF
+equal to VDDA. The DAC array, the preamplifier and the latch are simulated
+from their extraction, every other block from its schematic. The source says
+whether a figure comes from those transistor runs, from a block's schematic
+alone, from the extracted array alone, from the Python model fed by block
+runs at the corner, or from the logic. The input levels are 5, 27, 50, 73
+and 89 percent of full scale.
 
 The following table gives the analog figures.
 
 ============================================== ======= ======= ======= ======== ======= ==========================
 Figure                                         Min     Typ     Max     Limit    Unit    Source
 ============================================== ======= ======= ======= ======== ======= ==========================
-Conversion error, plain and shifted codes      0.00    0.50    0.86    2.5      LSB     schematic, extracted DAC
-Wake-up, release to a settled code             3.50    3.50    3.50    5        us      schematic, extracted DAC
-First conversion's error, unquantised          0.008   0.117   0.240   0.5      LSB     schematic, extracted DAC
-First conversion after a far-end wake-up       0.003   0.207   0.272   0.5      LSB     schematic, extracted DAC
-vcm at the first sample, from its later value  -0.99           0.83             mV      schematic, extracted DAC
-Active current, VDDA and VREF, 500 kS/s                24.0            120      uA      schematic, extracted DAC
-Power-down current, VDDA and VREF                              0.047   3        uA      schematic, extracted DAC
+Conversion error, plain and shifted codes      0.00    0.50    0.86    2.5      LSB     transistors, extracted
+Wake-up, release to a settled code             3.50    3.50    3.50    5        us      transistors, extracted
+First conversion's error, unquantised          0.008   0.114   0.224   0.5      LSB     transistors, extracted
+First conversion after a far-end wake-up       0.005   0.210   0.284   0.5      LSB     transistors, extracted
+vcm at the first sample, from its later value  -0.99           0.98             mV      transistors, extracted
+Active current, VDDA and VREF, 500 kS/s                24.3            120      uA      transistors, extracted
+Power-down current, VDDA and VREF                              0.046   3        uA      transistors, extracted
 Bias start-up to 2 percent                     0.149   0.166   0.189   1        us      schematic
 Bias loop gain, loop broken                    0.432   0.445   0.450   0.8              schematic
-Comparator decision, 0.5 LSB overdrive                         2.99    40       ns      schematic (ss_cold)
-Comparator offset, mean -3 sigma / +3 sigma    -3.50           3.24    +-7.03   mV      schematic, 30 samples
+Comparator decision, 0.5 LSB overdrive                         4.60    40       ns      extracted comparator (ss_cold)
+Comparator offset, mean -3 sigma / +3 sigma    -4.83           4.02    +-7.03   mV      extracted comparator, 30 samples
 Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
-Alpha, mean over the levels                    60.957  60.986  61.006           LSB     schematic, extracted DAC
-Alpha variation, 5 to 89 percent               0.0055  0.0074  0.0074  0.05     LSB     schematic, extracted DAC
-Alpha, model against transistors               0.008   0.020   0.033   0.25     LSB     model and schematic
-Comparator decision noise (.noise estimate)    0.085   0.095   0.112            LSB rms model's block run
-Sampler INL, not seen by the self-test         0.014   0.014   0.030            LSB     model's block run
-DNL, 10 mismatch samples at tt                 0.14            0.27    0.5      LSB     model
-SNDR, 10 mismatch samples at tt                60.98           61.68   58 min   dB      model
-USER-SMILE INL error, 4 hits a code            0.137   0.208   0.240   0.3      LSB     model, conversion form
-USER-SMILE INL error, alternating record       0.115   0.218   0.227   0.3      LSB     model, conversion form
-USER-SMILE INL error, 32 hits a code           0.180   0.183   0.194   0.3      LSB     model, conversion form
-USER-SMILE INL error, 4 hits, pair form        0.225   0.409   0.409            LSB     model, printed only
-Trim: share of converters made worse                   0.03            0.05             model, 100 seeds
-Trim: share with a missing bot8 unit halved            0.98            0.9 min          model, 100 seeds
+Alpha, mean over the levels                    60.956  60.985  61.004           LSB     transistors, extracted
+Alpha variation, 5 to 89 percent               0.0054  0.0079  0.0082  0.05     LSB     transistors, extracted
+Alpha, model against transistors               0.011   0.019   0.031   0.25     LSB     model and transistors
+Comparator decision noise (.noise estimate)    0.072   0.080   0.094            LSB rms model's block run
+Sampler INL, not seen by the self-test         0.014   0.014   0.026            LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.13            0.25    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                60.83           61.69   58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.132   0.132   0.162   0.3      LSB     model, conversion form
+USER-SMILE INL error, alternating record       0.128   0.141   0.179   0.3      LSB     model, conversion form
+USER-SMILE INL error, 32 hits a code           0.189   0.204   0.285   0.3      LSB     model, conversion form
+USER-SMILE INL error, 4 hits, pair form        0.229   0.250   0.279            LSB     model, printed only
+Trim: share of converters made worse                   0.04            0.05             model, 100 seeds
+Trim: share with a missing bot8 unit halved            0.99            0.9 min          model, 100 seeds
 ============================================== ======= ======= ======= ======== ======= ==========================
 
 For each figure measured at several corners, Typ is the value at tt, and Min
@@ -207,14 +209,13 @@ the worse shape, with 6.2 percent of records above 0.3 LSB
 (doc/usersmile-distribution.md). The trim rows run 100 model converters at
 tt with alpha stepping by the variation measured on transistors; with alpha
 stepping by its 0.05 LSB bound instead, the gate holds back most corrections
-and 2 percent of converters with a missing bot8 unit are halved.
+and 5 percent of converters with a missing bot8 unit are halved. On the
+schematic comparator (clean-clone CI run of commit 6c08e51) the decision
+took 2.99 ns and the offset spanned -3.50 to 3.24 mV.
 
-The following table gives the figures of the logic. Unlike the rest of
-this section, they come from the commit that restarts an entry powered up
-out of order (section 3.3): the Icarus benches (`signoff sim
-signoff/ntcsar.toml logic` and `reset`) and the flow bench (`signoff sim
-signoff/ntcsar.toml flow --corner tt`), which runs the stock flow on sky130hd
-and times it with a 5 percent derate.
+The following table gives the figures of the logic, from the Icarus benches
+and from the flow bench, which runs the stock flow on sky130hd and times it
+with a 5 percent derate.
 
 ============================================= ========= ======= ===============================
 Figure                                        Value     Limit   Source
@@ -238,15 +239,15 @@ inputs. The simulated figure takes the switching of every cell pin (1795 of
 1795) from a VCD of the logic testbench's twelve alternating conversions at
 300, 700, 100 and 900 LSB, six plain and six shifted, run in Icarus on the
 final netlist with the kit's cell models at zero delay. The default figure is
-no bound on the simulated one, and it moves with the netlist. The same flow
-bench on the RTL before that change read 84.6 uW at the default activity
-and 53.7 uW at the simulated one.
+no bound on the simulated one, and it moves with the netlist: the same flow
+bench on the logic before the entry restart of section 3.3 read 84.6 uW at
+the default activity and 53.7 uW at the simulated one.
 
 Four rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
-source and drain. The worst device reaches 1.96 V at tt and 1.89 V at
-ss_cold while converting, 1.96 and 1.82 V during a power-down entry, 1.95
-and 1.82 V during a reset entry, and 1.94 and 1.89 V from a 2 us supply
+source and drain. The worst device reaches 1.95 V at tt and 1.89 V at
+ss_cold while converting, 1.96 and 1.84 V during a power-down entry, 1.95
+and 1.84 V during a reset entry, and 1.96 and 1.89 V from a 2 us supply
 ramp with RST_N low to the first code. At ff_hot VDDA itself is 1.98 V, so
 any node that overshoots a rail passes the limit: 2.17 to 2.20 V, every
 peak in operation (doc/attempts/device_stress.md). Every testbench starts
@@ -257,9 +258,9 @@ the power-on.
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
-24.0 uA at 1.8 V (43.2 uW), the logic's 51.1 uW at the simulated activity of
-section 4, fs = 500 kS/s and the model's lowest SNDR of 60.98 dB over ten
-mismatch samples (ENOB 9.84), it is 94.3 uW / (914 x 500 kS/s) = 206 fJ a
+24.3 uA at 1.8 V (43.7 uW), the logic's 51.1 uW at the simulated activity of
+section 4, fs = 500 kS/s and the model's lowest SNDR of 60.83 dB over ten
+mismatch samples (ENOB 9.81), it is 94.8 uW / (899 x 500 kS/s) = 211 fJ a
 conversion step. The logic is just over half of the total.
 
 6. Curves
@@ -287,5 +288,15 @@ of dummies, 14106 um^2.
 
 .. image:: cdac_array.png
 
+Figures 5 and 6 give the drawn preamplifier (3728 um^2: the tail units at
+the bottom, the ABBA BAAB input pair and the cascodes above them, the
+interleaved loads, and on top the pair-drain MIMs outside the two half
+band-limit MIMs) and the drawn latch (617 um^2, mirrored about its clocked
+tail, the output latch on the right).
+
+.. image:: preamp.png
+
+.. image:: latch.png
+
 Figures 1 to 3 are drawn by doc/plots.py from the run of section 4 (`make
-datasheet-plots RUN=...`); figure 4 by layout/render.py.
+datasheet-plots RUN=...`); figures 4 to 6 by layout/render.py.

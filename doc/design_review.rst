@@ -369,7 +369,7 @@ The corners, the drawn array and the model were read as netlists, waveforms
 and records, and the estimator was run on records and stimuli that no test
 of the project used. The following table lists the findings that the
 self-test step covers. R13, R14 and R18 to R20 belong to the step that draws
-the comparator and are not covered by this revision.
+the comparator and are in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -478,3 +478,87 @@ the comparator and are not covered by this revision.
        codes. tests/test_model_usersmile.py gives 16 intervals to 1024
        codes of travel at 4 and at 64 conversions a code, and two to a
        drift of 100 codes over 20000 conversions.
+
+5. The comparator drawn
+=======================
+
+The preamplifier and the latch are drawn from the kit's device generators
+and simulated from their extraction in every bench of the channel. The
+following table lists the findings of the fourth review that this step
+covers, and the checks that came with the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R13
+     - Two thirds of the figure of merit was OpenROAD's default switching
+       activity, which nothing simulated.
+     - Moderate
+     - The flow bench runs the logic testbench on the flow's final netlist
+       over 12 alternating conversions at 8 MHz, dumps a VCD, and reports
+       power with it (read_vcd) beside the default figure; it fails if no
+       pin is annotated.
+     - Flow bench in the clean-clone CI run of commit 5056353 (routed
+       logic, typical library): 51.1 uW with the simulated activity, every
+       one of 1795 pins annotated, against 41.2 uW at the default activity;
+       row logic_power_activity reports it and the datasheet's figure of
+       merit uses it (211 fJ a step). tests/test_flow_reports.py reads a
+       known report and fails a missing or garbled one.
+   * - R14
+     - The reset's claim for flops that power up at random was not shown.
+     - Moderate
+     - The reset test forces every flop to fixed-seed random levels in 32
+       draws, 8 of them in CONVERT and 8 in ENTRY mid-count. On the former
+       logic 16 draws broke the order; an entry whose levels do not match
+       its count now starts again from its first count, and a reset that
+       cuts a conversion lowers pd_a (doc/failures/logic-reset-random-entry.md).
+     - Row logic_reset_draws, clean-clone CI run of commit 5056353: 0 of 32
+       draws failed (RTL in Icarus). Fault logic_entry_resume, which removes
+       the restart, is caught by that row. 2000 more draws (seeds 2 to 11)
+       run once outside CI also passed.
+   * - R18
+     - A configuration of kind analog for the comparator would fail the lock
+       check without a locked file of its name.
+     - Serious
+     - signoff/comparator.toml includes the locked
+       signoff/comparator.limits.toml (kind, kit and corners, no rows).
+     - `signoff run signoff/comparator.toml` beside the locked files: lock
+       PASS (2 of 2 items), on the working tree after commit 81a37ec. In a
+       clean clone there is no lock to compare, and signoff says so.
+   * - R19
+     - Nothing checked the matching that the comparator is drawn for, and one
+       band-limit MIM put its bottom plate on one output.
+     - Serious
+     - benches/matching.py reads Magic's extraction of each drawn cell and
+       prints the centroid distance of each matched group and the
+       capacitance difference of each differential net pair; rows
+       centroid_preamp, imbalance_preamp, centroid_latch and imbalance_latch
+       hold them. The band-limit capacitance is two opposed half MIMs in
+       the schematic and the layout.
+     - signoff/comparator.toml in the clean-clone CI run of commit
+       5056353: centroid_preamp and centroid_latch 0 um (at most 0.1),
+       imbalance_preamp 0.61 % (at most 2), imbalance_latch 2.37 %, missed
+       and listed in signoff/pending (dinp and dinn differ by 0.08 fF of
+       3.4 fF). Fault preamp_pair_split (AAAA BBBB, DRC and LVS clean) is
+       caught by centroid_preamp. tests/test_matching.py holds known
+       placements in both orders, a mirrored pair, a resistor chain, the
+       balance and the failures.
+   * - R20
+     - The comparator deck probed the tail's vdsat through @m, which an
+       extraction renumbers.
+     - Serious
+     - The deck prints the tail's node voltage and the preamplifier's
+       current; benches/comparator_post.py takes vdsat from the sizing
+       table of nfet_01v8 at the corner (L = 2 um) at the measured current
+       a unit.
+     - At ss_cold on the schematic the @m probe gave a margin of 0.1821 V
+       and the table 0.1845 V (vdsat 0.0935 V at 0.70 uA a unit); on the
+       extracted preamplifier the table gives 0.1837 V (signoff sim runs on
+       commits fcecd30 and 35dc8c1). tests/test_comparator_post.py holds
+       the interpolation, the current of ten units and the failures.

@@ -96,6 +96,38 @@ proportion to its units. The dummies have both plates on top.
 
 ![DAC array layout](doc/cdac_array.png)
 
+The comparator's two cells are drawn by one Magic script each
+(layout/preamp.tcl, layout/latch.tcl), which places the kit's own device
+generators and wires them on li, metal1 and metal2, with metal3 and metal4
+only at the MIMs. In the preamplifier the LVT input pair is one row of
+two-finger units in the order ABBA BAAB with a dummy at each end and the
+tail on the centre line, the cascodes sit above it in the same order, the
+ten tail units form one row with dummies, the two loads are interleaved in
+halves between dummy bars, and the band-limit capacitance is two half MIMs
+connected in opposite directions. The latch is mirrored about one vertical
+axis, with the clocked tail on it and the output latch beside it. Each cell
+has a substrate ring on VSS, and its inner nets are labelled on their
+tracks. The following table gives the drawn blocks, from the clean-clone
+run named in section 2 (the array from signoff/cdac.toml, the comparator
+from signoff/comparator.toml); devices count every drawn finger and dummy
+of the extraction.
+
+| Block | Area | Devices | Wiring capacitance | DRC, Magic and KLayout | LVS |
+|---|---|---|---|---|---|
+| cdac_array | 14106 um^2 | 1221 | 1478 fF | clean | matched |
+| preamp | 3728 um^2 | 51 | 113 fF | clean | matched |
+| latch | 617 um^2 | 26 | 55 fF | clean | matched |
+
+![Preamplifier layout](doc/preamp.png) ![Latch layout](doc/latch.png)
+
+ngspice draws mismatch without regard to placement, so benches/matching.py
+reads the drawn cells: Magic's extraction of each cell gives every device's
+place and nets, and the bench prints the distance between the centroids of
+the two sides of each matched group (for the latch, between one side and
+the other's mirror image) and the difference of the extracted capacitance
+of each differential net pair. A planted pair drawn AAAA BBBB keeps DRC,
+LVS and the simulated offset and is caught by the centroid row.
+
 The Python model (model/) is a SAR converter in LSB units with the USER-SMILE
 estimator beside it. The shift and linearity command benches build it from
 their own block runs at the corner (benches/model_params.py): the group
@@ -121,67 +153,73 @@ flow/flow.py, timed at the slow and fast corners with a 5 percent derate.
 ## 2. Results
 
 The figures below come from one clean-clone run of `bash .ci/run` on commit
-6c08e51 (`signoff run` on both configurations, with an empty HOME), on
-2026-12-21. Every block but the DAC array is simulated from its schematic,
-with junction areas and estimated wire loads; the DAC array is simulated
-from its extraction (capacitance only) in every channel and shift run. Model
-figures come from the Python model (model/), whose parameters the same
-command bench takes from its own block runs at the corner
-(benches/model_params.py). The worst value over the corners and levels that
-the row covers is given, and the column "Source" says where it comes from.
-The datasheet, doc/datasheet.rst, gives minimum, typical and maximum and the
-main curves.
+5056353 (`signoff run` on the three configurations, with an empty HOME), on
+2026-12-21. The DAC array, the preamplifier and the latch are simulated from
+their extraction (capacitance only) in every bench of signoff/ntcsar.toml,
+and every other block from its schematic, with junction areas and estimated
+wire loads. Model figures come from the Python model (model/), whose
+parameters the same command bench takes from its own block runs at the
+corner (benches/model_params.py), so they stand on the extracted comparator
+too. The worst value over the corners and levels that the row covers is
+given, and the column "Source" says where it comes from. The datasheet,
+doc/datasheet.rst, gives minimum, typical and maximum and the main curves.
 
 The following table gives the locked rows of the specification.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| convert_typical, conversion error | 1.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC | met |
-| convert_corners, conversion error | 2.5 LSB | 0.86 LSB | ss_cold, 89 % | schematic, extracted DAC | met |
-| wakeup, release to a settled code, 5, 50 and 89 % | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
-| active_current, VDDA and VREF | 120 uA | 24.0 uA | tt, 50 % | schematic, extracted DAC | met |
-| powerdown_current, VDDA and VREF | 3 uA | 0.047 uA | ff_hot | schematic, extracted DAC | met |
+| convert_typical, conversion error | 1.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC and comparator | met |
+| convert_corners, conversion error | 2.5 LSB | 0.86 LSB | ss_cold, 89 % | schematic, extracted DAC and comparator | met |
+| wakeup, release to a settled code, 5, 50 and 89 % | 5 us | 3.50 us | every corner | schematic, extracted DAC and comparator | met |
+| active_current, VDDA and VREF | 120 uA | 24.3 uA | tt, 50 % | schematic, extracted DAC and comparator | met |
+| powerdown_current, VDDA and VREF | 3 uA | 0.046 uA | ff_hot | schematic, extracted DAC and comparator | met |
 | bias_startup, to 2 % of final current | 1 us | 0.19 us | ss_cold | schematic | met |
-| comparator_decision, 0.5 LSB overdrive | 40 ns | 2.99 ns | ss_cold | schematic | met |
-| offset, mean and 3 sigma, 30 samples | 7.03 mV | -3.50 to 3.24 mV | tt | schematic | met |
-| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0074 LSB | tt | schematic, extracted DAC | met |
-| alpha_agreement, model against transistors | 0.25 LSB | 0.033 LSB | ss_cold | model, schematic, extracted DAC | met |
-| usersmile_inl, four hits a code, conversion form | 0.3 LSB | 0.240 LSB | ff_hot (0.208 tt, 0.137 ss_cold) | model | met; the pair form, printed beside it, reads 0.409, 0.225 and 0.332 LSB |
-| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.27 LSB | tt | model | met |
-| sndr (stretch), 10 samples | 58 dB | 60.98 dB | tt | model | met |
+| comparator_decision, 0.5 LSB overdrive | 40 ns | 4.60 ns | ss_cold | extracted comparator, schematic | met (2.99 ns on the schematic) |
+| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.83 to 4.02 mV | tt | extracted comparator, schematic mismatch | met (-3.50 to 3.24 mV on the schematic) |
+| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0082 LSB | ff_hot | schematic, extracted DAC and comparator | met |
+| alpha_agreement, model against transistors | 0.25 LSB | 0.031 LSB | ss_cold | model, schematic, extracted DAC and comparator | met |
+| usersmile_inl, four hits a code, conversion form | 0.3 LSB | 0.162 LSB | ff_hot (0.132 tt, 0.146 ss_cold) | model | met; the pair form, printed beside it, reads 0.250, 0.229 and 0.279 LSB |
+| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.25 LSB | tt | model | met |
+| sndr (stretch), 10 samples | 58 dB | 60.83 dB | tt | model | met |
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
 | logic_bench, failed checks of the logic testbench | 0 | 0 | no corner | RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
 | flow_violations, routing and DRC after the stock flow | 0 | 0 | sky130hd | routed logic | met |
-| flow_setup_slow, flow_setup_fast, 5 % derate | 0 ns | 2.226 ns | slow Liberty | routed logic, OpenRCX | met (3.870 ns fast) |
-| flow_hold_slow, flow_hold_fast, 5 % derate | 0 ns | 0.166 ns | fast Liberty | routed logic, OpenRCX | met (0.395 ns slow) |
-| logic_leakage (stretch) | | 1.91 nW | typical Liberty | routed logic | reported |
+| flow_setup_slow, flow_setup_fast, 5 % derate | 0 ns | 2.168 ns | slow Liberty | routed logic, OpenRCX | met (3.871 ns fast) |
+| flow_hold_slow, flow_hold_fast, 5 % derate | 0 ns | 0.159 ns | fast Liberty | routed logic, OpenRCX | met (0.375 ns slow) |
+| logic_leakage (stretch) | | 2.16 nW | typical Liberty | routed logic | reported |
 
 The following table gives the project's own rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.89 V) |
-| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.82 V) |
-| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.82 V) |
-| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC | missed at ff_hot, met at tt (1.94 V) and ss_cold (1.89 V) |
-| powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC | met |
-| poweron_top_min | -0.1 V | -0.016 V | ff_hot | schematic, extracted DAC | met |
-| first_code, first conversion's unquantised input against a later plain conversion's | 0.5 LSB | 0.24 LSB | ss_cold, 5 % | schematic, extracted DAC | met (0.010 to 0.044 LSB at 63 %, beside a code edge) |
-| wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC | met |
-| wake_far_first, as first_code | 0.5 LSB | 0.27 LSB | ss_cold, wake at 5 % | schematic, extracted DAC | met |
+| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.89 V) |
+| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.84 V) |
+| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.84 V) |
+| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.89 V) |
+| powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC and comparator | met |
+| poweron_top_min | -0.1 V | -0.015 V | ff_hot | schematic, extracted DAC and comparator | met |
+| first_code, first conversion's unquantised input against a later plain conversion's | 0.5 LSB | 0.22 LSB | ss_cold, 5 % | schematic, extracted DAC and comparator | met (0.008 to 0.043 LSB at 63 %, beside a code edge) |
+| wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC and comparator | met |
+| wake_far_first, as first_code | 0.5 LSB | 0.28 LSB | ss_cold, wake at 5 % | schematic, extracted DAC and comparator | met |
 | model_alpha, the model's alpha from the array | 60.5 to 61.5 LSB | 60.96 to 60.98 LSB | every corner | model, extracted DAC | met |
-| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.194 LSB | ss_cold | model | met |
-| usersmile_alternating, conversion form on the channel's alternating record | 0.3 LSB | 0.227 LSB | ff_hot | model | met |
-| trim_worse, share of 100 converters whose INL the trim raises by over 0.02 LSB | 0.05 | 0.03 | tt | model | met |
-| trim_halved, share of 100 converters with one bot8 unit missing whose INL the trim halves | 0.9 | 0.98 | tt | model | met |
-| trim_worse_bound (stretch), as trim_worse with alpha stepping by 0.05 LSB | 0.05 | 0.01 | tt | model | met |
-| trim_halved_bound (stretch), as trim_halved with alpha stepping by 0.05 LSB | 0.9 | 0.02 | tt | model | missed, reported |
+| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.285 LSB | ff_hot | model | met |
+| usersmile_alternating, conversion form on the channel's alternating record | 0.3 LSB | 0.179 LSB | ff_hot | model | met |
+| trim_worse, share of 100 converters whose INL the trim raises by over 0.02 LSB | 0.05 | 0.04 | tt | model | met |
+| trim_halved, share of 100 converters with one bot8 unit missing whose INL the trim halves | 0.9 | 0.99 | tt | model | met |
+| trim_worse_bound (stretch), as trim_worse with alpha stepping by 0.05 LSB | 0.05 | 0 | tt | model | met |
+| trim_halved_bound (stretch), as trim_halved with alpha stepping by 0.05 LSB | 0.9 | 0.05 | tt | model | missed, reported |
 | trim_inl (stretch), INL after the trim from one four-hit record | | 0.159 LSB | tt | model | reported (no segment passed the gate; 0.159 LSB before) |
 | bias_loop_gain, loop broken at nbias | 0.8 | 0.450 | ff_hot | schematic | met |
 | topsw_leakage | 0.5 nA | 0.090 nA | ff_hot | schematic | met |
 | break_before_make, drv_en and track overlap | 0 ns | 0 ns | every corner | schematic | met |
+| logic_reset_draws, reset from random flop states, 32 draws | 0 | 0 | no corner | RTL in Icarus | met |
+| logic_power_activity (stretch), logic power with the logic testbench's activity | | 51.1 uW | typical Liberty | routed logic, gate-level VCD | reported (41.2 uW at the default activity) |
 | array_weights (signoff/cdac.toml), group C to top against its count | 0.25 unit | 0.101 unit | ff_hot | extracted DAC | met |
+| centroid_preamp, centroid_latch (signoff/comparator.toml) | 0.1 um | 0 um | drawing | drawn comparator | met |
+| imbalance_preamp (signoff/comparator.toml), outp and outn, dn and dp | 2 % | 0.61 % | extraction | extracted preamplifier | met |
+| imbalance_latch (signoff/comparator.toml), dinp and dinn, xinp and xinn | 2 % | 2.37 % | extraction | extracted latch | missed, listed |
+| decision_drawn, offset_drawn (signoff/comparator.toml) | 40 ns, 7.03 mV | 4.60 ns, -4.83 to 4.02 mV | ss_cold, tt | extracted comparator, schematic around it | listed: signoff fails them because the decks hold undrawn blocks |
 
 The shift bench reads alpha on the extracted array as 60.95 to 61.01 LSB,
 against 61.00 +- 0.05 LSB on the schematic array (make alpha-known,
@@ -189,36 +227,43 @@ doc/alpha-known-answer.md), and the model gives 60.96 to 60.98 LSB from the
 array's capacitances alone.
 
 The self-test row is met at every corner on the conversion form of the
-estimator, which writes one equation for each conversion; the pair form of
-the paper, printed beside it, misses at tt and ff_hot in the same runs. The
-model's 500-seed record (doc/usersmile-distribution.md) puts the conversion
-form's median at 0.200 LSB in the worse alpha shape at four hits a code, with
-6.2 % of records above 0.3 LSB, so a figure above the limit at some corner
-and seed stays possible. The trim acts only where the record resolves a
-segment error: at the kit's matching it leaves 97 % of converters within
-0.02 LSB, and it at least halves the INL of 97 to 98 % of converters with one
-bot8 unit missing at every corner. With alpha stepping by its 0.05 LSB bound
-the gate holds back most of that correction (2 to 9 % halved), which the
-stretch row reports.
+estimator, which writes one equation for each conversion. The model's
+500-seed record (doc/usersmile-distribution.md) puts the conversion form's
+median at 0.200 LSB in the worse alpha shape at four hits a code, with 6.2 %
+of records above 0.3 LSB, so a figure above the limit at some corner and
+seed stays possible. The trim acts only where the record resolves a segment
+error. At the kit's matching it leaves 96 % of converters within 0.02 LSB,
+and it at least halves the INL of 99 % of converters with one bot8 unit
+missing. With alpha stepping by its 0.05 LSB bound the gate holds back most
+of that correction, which the stretch row reports.
 
+The drawn comparator slows the decision from 2.99 to 4.60 ns at ss_cold and
+widens the offset from -3.50 to 3.24 mV to -4.83 to 4.02 mV at tt, within
+their limits. Against the schematic comparator (clean-clone run of commit
+6c08e51) the stress rows moved by at most 23 mV (ss_cold), and the model's
+self-test figures by up to 0.1 LSB, because the model's block runs now see
+the extracted comparator: its decision noise estimate fell from 0.095 to
+0.080 LSB rms at tt with the slower preamplifier.
 The stress rows are met at tt and ss_cold and missed at ff_hot, where VDDA
-is the limit itself (doc/attempts/device_stress.md). Every channel bench
-starts from 0 V and ramps its supplies with RST_N low, so the figures at
-ff_hot are those of operation. Every open item is in signoff/pending, and
-the 64-unit shift fault is caught by model_alpha.
+is the limit itself (doc/attempts/device_stress.md). Every open item is in
+signoff/pending, and the faults are caught: the 64-unit shift by
+model_alpha, the start-up gate by bias_startup, the stuck alternation by the
+logic bench, the entry without its restart by the reset draws, and the
+AAAA BBBB pair by centroid_preamp.
 
 ## 3. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 project's machines. Its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list,
-signoff/pending, which CI prints. There are two configurations, and CI runs
-both whole.
+signoff/pending, which CI prints. There are three configurations, and CI
+runs each whole.
 
 | Configuration | Kind | Holds |
 |---|---|---|
 | signoff/cdac.toml | analog | the drawn DAC array alone: DRC in Magic and KLayout, LVS in netgen, extraction, the locked row array_alpha and the row array_weights, two layout faults |
-| signoff/ntcsar.toml | models | the channel's benches at the typical, slow and fast corners against the locked rows of signoff/ntcsar.limits.toml and the project's own rows, with the array's extraction in place of its schematic |
+| signoff/comparator.toml | analog | the drawn preamplifier and latch: DRC in Magic and KLayout, LVS in netgen, extraction, decision and offset on the extraction, the centroid and capacitance-balance rows of benches/matching.py, one layout fault |
+| signoff/ntcsar.toml | models | the channel's benches at the typical, slow and fast corners against the locked rows of signoff/ntcsar.limits.toml and the project's own rows, with the extraction of the array, the preamplifier and the latch in place of their schematics |
 
 ## 4. Setting up and testing
 
@@ -253,43 +298,47 @@ long for CI and record their results, failures too:
 
 ## 5. CPU time
 
-The clean-clone run of `bash .ci/run` named in section 2 took 33.8 minutes
-on 8 cores (249 CPU minutes in all), over the aim of 30, with the unit tests
-in half a minute and the three faults in 7 seconds; the signoff run of the
-drawn array takes under half a minute. The following table gives the
-minutes of each bench of signoff/ntcsar.toml in that run, from the first
-file that a run writes in its folder to the last change of any file in it
-(links left out); each run is one ngspice or Python thread, and flow runs
-on two threads, so its figure is wall time. The benches took 251 minutes in
-all. The longest single run is the shift command at one corner (15.5
-minutes), which runs its five levels, the model's block runs, the self-test
-and the trim's 400 model records one after another; the last run to end was
-the power-on bench at ff_hot, 32.6 minutes after the first run began.
+The clean-clone run of `bash .ci/run` named in section 2 took 39.1 minutes
+on 8 cores (288 CPU minutes in all), over the aim of 30, with the unit tests
+in half a minute. signoff/cdac.toml takes under half a minute and
+signoff/comparator.toml 2.5 minutes (15 CPU minutes, of which 14.5 are its
+30 offset samples). The following table gives the minutes of each bench of
+signoff/ntcsar.toml in that run, from the first file that a run writes in
+its folder to the last change of any file in it (links left out); each run
+is one ngspice or Python thread, and flow runs on two threads, so its
+figure is wall time. The benches took 276 minutes in all. The longest
+single run is the shift command at tt (18.1 minutes), which runs its five
+levels, the model's block runs, the self-test and the trim's 400 model
+records one after another; the last run ended 35.7 minutes after the first
+began.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| channel | 14 | 61.1 |
-| shift | 3 | 45.5 |
-| linearity | 10 | 42.1 |
-| powerdown | 10 | 38.4 |
-| wake_far | 6 | 37.7 |
-| offset | 30 | 9.7 |
-| poweron | 3 | 7.8 |
-| flow | 1 | 6.8 |
-| logic_smoke | 3 | 1.3 |
-| bias, bias_loop, comparator, topsw_leak, model, logic, reset | 13 | 0.4 |
+| channel | 14 | 68.0 |
+| shift | 3 | 53.9 |
+| linearity | 10 | 52.6 |
+| wake_far | 6 | 39.0 |
+| powerdown | 10 | 36.2 |
+| offset | 30 | 10.8 |
+| flow | 1 | 7.7 |
+| poweron | 3 | 6.3 |
+| logic_smoke | 3 | 1.2 |
+| bias, bias_loop, comparator, topsw_leak, model, logic, reset | 13 | 0.3 |
 
-The figures grew from the 91 minutes of the run of commit f3f598a for three
-reasons. The machine was slower that day: the channel deck of commit
-3ab8260, run alone with `signoff sim` at tt and 50 percent, took 2.8
-minutes, against 1.8 minutes a channel run in that CI run. Every channel
-bench now starts with a 0.5 us supply ramp, and the channel deck of commit
-d577d20 took 3.5 minutes beside that 2.8 on the same machine. And there are
-more runs: the first-code level of 16720 Ohm at three corners, the power-on
-bench, the model's front-end deck that moves between levels as a wake-up does
-(10.75 us instead of 7.75 us, doc/failures/front-deck-level-jump.md), and
-the trim inside the shift bench. A run on a machine with 2 cores was not
-made here; from the CPU minutes it should take over two hours. Each run is
-one thread either way, and the longest of this run stayed within its own
-time-out (shift 15.5 of 30 minutes, far-end wake-up 6.7 of 20).
+Against the run of commit 6c08e51 (251 minutes, 33.8 minutes of wall
+time), the drawn comparator's extraction added 11 % to the channel runs, 18
+% to the shift runs and 25 % to the linearity runs. The figures grew from the 91 minutes of the run of
+commit f3f598a for three reasons. The machine was slower that day: the
+channel deck of commit 3ab8260, run alone with `signoff sim` at tt and 50
+percent, took 2.8 minutes, against 1.8 minutes a channel run in that CI run.
+Every channel bench now starts with a 0.5 us supply ramp, and the channel
+deck of commit d577d20 took 3.5 minutes beside that 2.8 on the same machine.
+And there are more runs: the first-code level of 16720 Ohm at three
+corners, the power-on bench, the model's front-end deck that moves between
+levels as a wake-up does (10.75 us instead of 7.75 us,
+doc/failures/front-deck-level-jump.md), and the trim inside the shift bench.
+A run on a machine with 2 cores was not made here; from the CPU minutes it
+should take about two and a half hours. Each run is one thread either way,
+and the longest of this run stayed within its own time-out (shift 18.1 of
+30 minutes, far-end wake-up 6.6 of 20).
 
