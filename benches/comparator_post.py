@@ -17,14 +17,15 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import sys
+
+from frontend import BenchError
+import model_params
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TAIL_UNITS = 10
 TAIL_WIDTH_UM = 1.0
 TAIL_LENGTH_UM = 2.0
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -33,23 +34,11 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- inputs
 def read_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise MeasureError(f"{match.group(1)} printed twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{match.group(1)} is no number: {match.group(2)}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{match.group(1)} is not finite")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"the run printed no {' '.join(missing)}")
-    return found
+    """The run's figures, parsed as the model's block runs parse theirs."""
+    try:
+        return model_params.figures(text, names)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
 
 
 def read_table(path, length_um=TAIL_LENGTH_UM, vsb_v=0.0):
