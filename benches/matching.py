@@ -63,10 +63,11 @@ def extract(gds, cell, folder):
         "extract all",
         "quit -noprompt",
     ]) + "\n")
+    path = folder / f"{flat}.ext"
+    path.unlink(missing_ok=True)
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{root}/{MAGIC_RC}", script.name],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "extract.log").write_text(result.stdout + result.stderr)
-    path = folder / f"{flat}.ext"
     if not path.is_file():
         raise MeasureError(f"Magic wrote no {path.name}, see extract.log")
     return path.read_text()
@@ -95,12 +96,15 @@ def parse_ext(text):
             if len(quoted) < 3:
                 raise MeasureError(f"line {number}: a device with fewer than two terminals")
             # Magic gives the lower left corner of the gate (or body); the centre
-            # follows from l across and w along, for the upright gates drawn here
-            sizes = dict(re.findall(r"\b([lw])=([0-9.]+)", line))
-            across = float(sizes.get("l", 0)) if words[1] != "rsubckt" else 0.0
-            along = float(sizes.get("w", 0)) if words[1] != "rsubckt" else float(sizes.get("l", 0))
-            if words[1] == "csubckt":
-                across, along = float(sizes.get("w", 0)), float(sizes.get("l", 0))
+            # follows from its size across and along, for the upright gates and
+            # bars drawn here
+            sizes = {name: float(size) for name, size in re.findall(r"\b([lw])=([0-9.]+)", line)}
+            if words[1] == "rsubckt":
+                across, along = 0.0, sizes.get("l", 0.0)
+            elif words[1] == "csubckt":
+                across, along = sizes.get("w", 0.0), sizes.get("l", 0.0)
+            else:
+                across, along = sizes.get("l", 0.0), sizes.get("w", 0.0)
             devices.append({"kind": words[1], "model": words[2], "x": unit * (xl + across / 2),
                             "y": unit * (yl + along / 2), "terminals": quoted[1:]})
     if unit is None:

@@ -127,11 +127,11 @@ def front_plan(vref):
 
     Between levels the plates move to the next level's code one cycle after
     the top plate is held at vcm in fast mode, as in a wake-up's first
-    tracking. The
-    channel's pre-load keeps every later move near the input; a move of 200
-    to 300 codes with the top plate floating would dump its charge into vcm
-    as the top switch closes, and the switches' boost, which follows vcm
-    only in fast mode, would then sample from a vcm 0.3 V high (ss_cold).
+    tracking. The channel's pre-load keeps every later move near the input;
+    a move of 200 to 300 codes with the top plate floating would dump its
+    charge into vcm as the top switch closes, and the switches' boost, which
+    follows vcm only in fast mode, would then sample from a vcm 0.3 V high
+    (ss_cold).
     """
     timeline = Timeline()
     levels = []
