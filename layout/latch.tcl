@@ -3,7 +3,7 @@
 # ============================================================================
 # layout/layout.mk runs this in build/layout/latch, and it writes
 # ../latch.gds. Coordinates are in um. The StrongARM core is mirrored about
-# x = 0, and the output latch sits to its right.
+# x = 0, and the output latch, mirrored too, sits above it.
 
 file delete -force latch.mag
 load latch
@@ -21,6 +21,13 @@ proc rect {layer x1 y1 x2 y2} {
 proc pair {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# a rectangle from x + a to x + b, in either order
+proc span {layer x a b y1 y2} {
+    set x1 [expr {$x + $a}]
+    set x2 [expr {$x + $b}]
+    rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
 proc square {layer x y side} {
@@ -134,8 +141,10 @@ pair metal1 -1.12  5.5  -0.89 11.6
 pair metal1 -1.91  8.4  -1.68 13.4
 pair metal1 -3.41 10.6  -3.18 13.4
 
-# cross-coupled gates: NMOS and PMOS gate joined on li, then crossed to the
-# opposite drain on li at two heights
+# Cross-coupled gates: NMOS and PMOS gate joined on li, then crossed to the
+# opposite drain on li at two heights. The crossings cannot be mirror images,
+# because mirrored wires of the two nets would meet on the axis; in the
+# extraction the two sides differ by under 0.01 fF.
 pair locali -1.485 6.69 -1.315 8.21
 rect locali -1.485 7.1   1.12  7.27
 rect locali -1.12  7.6   1.485 7.77
@@ -194,80 +203,83 @@ foreach x {-9.94 9.94} {
 }
 
 # ---------------------------------------------------------------- output latch
-# Columns A to D hold one PMOS over one NMOS with joined gates; E and F are
-# the set and reset pull-downs. Internal nets run on metal2 tracks between
-# the rows; every gate is reached by an li stub to the left of its column.
+# Columns C E A B F D, mirrored about x = 0 like the core, so that xinp and
+# xinn reach A and B by mirror-image feeds. Each column holds one PMOS under
+# one NMOS with joined gates, except the set and reset pull-downs E and F.
+# Internal nets run on metal2 tracks between the rows, and each gate is
+# reached by an li stub on its side (-1 left, 1 right), away from its drain.
 
-set yn 6.5
-set yp 12.0
-set track [dict create bpi 7.5 bni 8.1 out 8.7 outb 9.3 xinp 10.5 xinn 11.1]
+set yp 14.6
+set yn 18.3
+set track [dict create xinp 15.6 xinn 15.6 bpi 16.2 bni 16.2 out 16.8 outb 17.4]
 
-#      column  x     nfet  Ln    pfet  Lp    gate  drain
+#      column  x       side  nfet  Ln    pfet  Lp    gate  drain
 set columns {
-    A  11.4  xm11  0.15  xm12  0.25  xinp  bpi
-    B  13.0  xm13  0.15  xm14  0.25  xinn  bni
-    C  14.6  xm19  0.15  xm20  0.5   out   outb
-    D  16.2  xm17  0.15  xm18  0.5   outb  out
-    E  17.8  xm15  0.5   {}    0     bpi   outb
-    F  19.4  xm16  0.5   {}    0     bni   out
+    C  -4.8    -1    xm19  0.15  xm20  0.5   out   outb
+    E  -3.2    -1    xm15  0.5   {}    0     bpi   outb
+    A  -1.605   1    xm11  0.15  xm12  0.25  xinp  bpi
+    B   1.605  -1    xm13  0.15  xm14  0.25  xinn  bni
+    F   3.2     1    xm16  0.5   {}    0     bni   out
+    D   4.8     1    xm17  0.15  xm18  0.5   outb  out
 }
 
-foreach {column x nfet ln pfet lp gate drain} $columns {
+foreach {column x side nfet ln pfet lp gate drain} $columns {
     set g [dict get $track $gate]
     set d [dict get $track $drain]
-    set sn [expr {$ln / 2.0 + 0.145}]
-    device $nfet nfet 0.42 $ln $x $yn
-    rect metal1 [expr {$x - $sn - 0.115}] -2.8 [expr {$x - $sn + 0.115}] [expr {$yn + 0.21}]
+    set orient [expr {$side < 0 ? 0 : "h"}]
+    set sn [expr {$side * ($ln / 2.0 + 0.145)}]
+    device $nfet nfet 0.42 $ln $x $yn $orient
+    span metal1 $x [expr {$sn - 0.115}] [expr {$sn + 0.115}] [expr {$yn - 0.21}] 19.2
     if {$pfet ne ""} {
-        set sp [expr {$lp / 2.0 + 0.145}]
-        device $pfet pfet 0.42 $lp $x $yp
-        rect metal1 [expr {$x - $sp - 0.115}] [expr {$yp - 0.21}] [expr {$x - $sp + 0.115}] 13.4
-        rect metal1 [expr {$x + 0.105}] [expr {$yn - 0.21}] [expr {$x + 0.51}] [expr {$yp + 0.21}]
-        rect locali [expr {$x - 0.085}] [expr {$yn + 0.4}] [expr {$x + 0.085}] [expr {$yp - 0.4}]
+        set sp [expr {$side * ($lp / 2.0 + 0.145)}]
+        device $pfet pfet 0.42 $lp $x $yp $orient
+        span metal1 $x [expr {$sp - 0.115}] [expr {$sp + 0.115}] 13.0 [expr {$yp + 0.21}]
+        span metal1 $x [expr {-$side * 0.105}] [expr {-$side * 0.51}] [expr {$yp - 0.21}] [expr {$yn + 0.21}]
+        span locali $x -0.085 0.085 [expr {$yp + 0.4}] [expr {$yn - 0.4}]
     } else {
-        rect metal1 [expr {$x + 0.28}] [expr {$yn - 0.21}] [expr {$x + 0.51}] [expr {$d + 0.2}]
-        rect locali [expr {$x - 0.085}] [expr {$yn + 0.4}] [expr {$x + 0.085}] [expr {$g + 0.115}]
+        span metal1 $x [expr {-$side * 0.28}] [expr {-$side * 0.51}] [expr {$d - 0.2}] [expr {$yn + 0.21}]
+        span locali $x -0.085 0.085 [expr {$g - 0.115}] [expr {$yn - 0.4}]
     }
-    rect locali [expr {$x - 0.685}] [expr {$g - 0.115}] $x [expr {$g + 0.115}]
-    mcon [expr {$x - 0.6}] $g
-    via1 [expr {$x - 0.6}] $g
-    via1 [expr {$x + 0.3}] $d
+    span locali $x [expr {$side * 0.685}] 0 [expr {$g - 0.115}] [expr {$g + 0.115}]
+    mcon [expr {$x + $side * 0.6}] $g
+    via1 [expr {$x + $side * 0.6}] $g
+    via1 [expr {$x - $side * 0.3}] $d
 }
 
-# Tracks. xinn starts over the xinp drain as well, so that both feeds cross
-# the core alike.
+# Feeds. xinp and xinn rise on metal2 straight from their drain columns,
+# over their own metal1, to the gates of A and B.
+pair metal2 -1.155 9.9 -0.855 15.6
 
+# tracks
 #        net   from    to
 foreach {net   x1      x2} {
-         xinp  -1.005  10.8
-         xinn  -1.005  12.4
-         bpi   11.7    17.2
-         bni   13.3    18.8
-         out   14.0    19.7
-         outb  14.9    18.1
+         bpi   -3.8   -1.905
+         bni    1.905  3.8
+         out   -5.4    4.5
+         outb  -4.5    5.4
 } {
     set y [dict get $track $net]
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
-via1 -1.005 10.5
-via1  1.005 11.1
 
 # ---------------------------------------------------------------- wells and taps
-# One n-well over every PMOS, tapped along its top edge on VDDA; a p+ ring
-# around the cell on VSS.
+# One n-well over every PMOS, tapped on VDDA between the core and the output
+# latch; a p+ ring around the cell on VSS. The tap's cut rows stop 0.15 um
+# short of its ends, because at 0.1 um Magic's cut array broke licon.7.
 
-rect nwell -3.8 7.9 17.2 13.7
-rect nsd   -3.6 13.0 17.0 13.4
-rect locali -3.6 13.0 17.0 13.4
-rect metal1 -3.6 13.0 17.0 13.4
-lappend cuts [list nsc  -3.5 13.115 16.9 13.285]
-lappend cuts [list mcon -3.5 13.115 16.9 13.285]
+rect nwell  -3.8 7.9  3.8 13.7
+rect nwell  -6.0 13.6 6.0 15.3
+rect nsd    -3.6 13.0 3.6 13.4
+rect locali -3.6 13.0 3.6 13.4
+rect metal1 -5.6 13.0 5.6 13.4
+lappend cuts [list nsc  -3.45 13.115 3.45 13.285]
+lappend cuts [list mcon -3.45 13.115 3.45 13.285]
 
 foreach {x1 y1 x2 y2} {
-    -11.4 -3.4  21.6 -2.8
-    -11.4 14.3  21.6 14.9
-    -11.4 -3.4 -10.8 14.9
-     21.0 -3.4  21.6 14.9
+    -11.4 -3.4  11.4 -2.8
+    -11.4 19.2  11.4 19.8
+    -11.4 -3.4 -10.8 19.8
+     10.8 -3.4  11.4 19.8
 } {
     rect psd    $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
@@ -300,7 +312,7 @@ foreach {name layer x y} {
     clk  metal2  2.0  -1.75
     inp  metal2 -4.8   0.9
     inn  metal2  4.8   0.9
-    out  metal2 19.5   8.7
+    out  metal2  0.0  16.8
 } {
     square $layer $x $y 0.1
     label $name c $layer

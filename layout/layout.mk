@@ -30,4 +30,4 @@ build/layout/%.gds: layout/%.tcl
 
 latch-png: build/layout/latch.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/latch.png \
-	    -rd layers=devices -rd width=1500 -rd height=860
+	    -rd layers=devices -rd width=1080 -rd height=1100
