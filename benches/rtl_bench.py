@@ -12,6 +12,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ntcsar_ctrl.sv"
+INCLUDE = ROOT / "tests" / "rtl"
 
 # name: testbench, top module, figure, prefix of the line that reports a miss
 BENCHES = {
@@ -90,8 +91,8 @@ def run(name, directory, testbench=None, top=None):
     image = directory / f"{name}.vvp"
     log = directory / f"{name}.log"
 
-    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
-                                  str(RTL), str(testbench)],
+    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(testbench.parent), "-I", str(INCLUDE),
+                                  "-s", top, "-o", str(image), str(RTL), str(testbench)],
                                  capture_output=True, text=True)
     (directory / f"{name}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0:

@@ -95,7 +95,7 @@ def simulate_activity(netlist, folder):
     folder.mkdir()
     image = folder / "activity.vvp"
     vcd = folder / "activity.vcd"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", TESTBENCH_TOP,
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-I", str(TESTBENCH.parent), "-s", TESTBENCH_TOP,
          "-o", str(image)] + [str(source) for source in sources], folder / "compile.log")
     run(["vvp", "-n", str(image), f"+activity={vcd}"], folder / "activity.log")
 
