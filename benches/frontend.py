@@ -30,6 +30,10 @@ WAKE = 1.0e-6
 SETTLE_READ = 100e-9
 BOOST_CHARGE = 20e-9
 AC_HZ = 1e6
+# Largest time step of the transient block runs. Their reads fall on settled
+# nodes, where 2 ns read within 0.5 uV of 0.5 ns at tt (alpha 1.3e-4 LSB
+# apart) in half the time.
+TRAN_STEP = 2e-9
 GROUPS = [f"bot{bit}" for bit in reversed(range(10))] + ["botd", "bots"]
 SIGNALS = ["pd", "fast", "track", "drv_en", "top_samp", "shift_dn"] + [f"dac{bit}" for bit in reversed(range(10))]
 

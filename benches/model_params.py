@@ -20,7 +20,7 @@ import math
 import pathlib
 import re
 
-from frontend import (ALPHA_UNITS, BIAS_OHM, BOOST_CHARGE, LEVELS_OHM, PERIOD, WAKE, BenchError, Timeline,
+from frontend import (ALPHA_UNITS, BIAS_OHM, BOOST_CHARGE, LEVELS_OHM, PERIOD, TRAN_STEP, WAKE, BenchError, Timeline,
                       array_weights, block_lines, code_weight, control_lines, ideal_input, mean_unit,
                       parse_reads, sar_trials, simulate, tracking)
 
@@ -77,6 +77,8 @@ def noise_deck(header, netlist):
     """Preamplifier input noise with the latch as load, and the hold node's capacitance."""
     low, high = NOISE_BAND
     lines = includes(header, netlist, "preamplifier noise and hold capacitance") + [
+        ".options sparse",
+        "",
         "vdda vdda 0 {vdd}",
         "vpd pd 0 0",
         "xbias vdda 0 pd nbias bias",
@@ -189,7 +191,7 @@ def front_deck(header, netlist, vdd, vref):
         f"vins vin_s 0 pwl({' '.join(points)})",
         f"rins vin_s vin {SOURCE_OHM:g}",
         "",
-    ] + control_lines(timeline, vdd) + [""] + block_lines() + ["", f".tran 0.5n {stop:.6e}"]
+    ] + control_lines(timeline, vdd) + [""] + block_lines() + ["", f".tran {TRAN_STEP:g} {stop:.6e}"]
     for level in levels:
         for name, when in level["reads"].items():
             lines.append(f".meas tran read_{name} find par('v(top)-v(hold)') at={when:.6e}")

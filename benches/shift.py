@@ -37,7 +37,7 @@ import pathlib
 import sys
 
 from frontend import (ALPHA_UNITS, BIAS_OHM, GROUPS, LEVELS_OHM, PERIOD, SETTLE_READ, BOOST_CHARGE,  # noqa: F401
-                      WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
+                      TRAN_STEP, WAKE, BenchError, Timeline, block_lines, code_weight, control_lines,
                       conversion, ideal_input, parse_reads, parse_weights, sar_trials, simulate,
                       step_weight, weight_deck, array_weights, signoff_environment)
 import model_params
@@ -118,7 +118,7 @@ def deck(rntc, vdd, vref, header, netlist, reltol):
         "",
     ] + control_lines(timeline, vdd) + [""] + block_lines() + [
         "",
-        f".tran 0.5n {stop:.6e}",
+        f".tran {TRAN_STEP:g} {stop:.6e}",
     ]
     for name, when in reads.items():
         lines.append(f".meas tran read_{name} find par('v(top)-v(hold)') at={when:.6e}")
