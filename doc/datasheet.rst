@@ -150,7 +150,7 @@ the record resolves is left untrimmed.
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run of commit 5056353
+The figures below come from the clean-clone CI run of commit ed59b54
 (`bash .ci/run`, `signoff run` on the three configurations) at the corners
 tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors)
 and ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors), with VREF
@@ -168,29 +168,29 @@ Figure                                         Min     Typ     Max     Limit    
 ============================================== ======= ======= ======= ======== ======= ==========================
 Conversion error, plain and shifted codes      0.00    0.50    0.86    2.5      LSB     transistors, extracted
 Wake-up, release to a settled code             3.50    3.50    3.50    5        us      transistors, extracted
-First conversion's error, unquantised          0.008   0.114   0.224   0.5      LSB     transistors, extracted
-First conversion after a far-end wake-up       0.005   0.210   0.284   0.5      LSB     transistors, extracted
+First conversion's error, unquantised          0.004   0.119   0.251   0.5      LSB     transistors, extracted
+First conversion after a far-end wake-up       0.007   0.210   0.346   0.5      LSB     transistors, extracted
 vcm at the first sample, from its later value  -0.99           0.98             mV      transistors, extracted
-Active current, VDDA and VREF, 500 kS/s                24.3            120      uA      transistors, extracted
+Active current, VDDA and VREF, 500 kS/s                24.2            120      uA      transistors, extracted
 Power-down current, VDDA and VREF                              0.046   3        uA      transistors, extracted
 Bias start-up to 2 percent                     0.149   0.166   0.189   1        us      schematic
 Bias loop gain, loop broken                    0.432   0.445   0.450   0.8              schematic
-Comparator decision, 0.5 LSB overdrive                         4.60    40       ns      extracted comparator (ss_cold)
-Comparator offset, mean -3 sigma / +3 sigma    -4.83           4.02    +-7.03   mV      extracted comparator, 30 samples
+Comparator decision, 0.5 LSB overdrive                         4.27    40       ns      extracted comparator (ss_cold)
+Comparator offset, mean -3 sigma / +3 sigma    -4.77           4.19    +-7.03   mV      extracted comparator, 30 samples
 Top or hold switch off current                                 0.090   0.5      nA      schematic (ff_hot)
-Alpha, mean over the levels                    60.956  60.985  61.004           LSB     transistors, extracted
-Alpha variation, 5 to 89 percent               0.0054  0.0079  0.0082  0.05     LSB     transistors, extracted
+Alpha, mean over the levels                    60.956  60.984  61.004           LSB     transistors, extracted
+Alpha variation, 5 to 89 percent               0.0050  0.0076  0.0084  0.05     LSB     transistors, extracted
 Alpha, model against transistors               0.011   0.019   0.031   0.25     LSB     model and transistors
 Comparator decision noise (.noise estimate)    0.072   0.080   0.094            LSB rms model's block run
-Sampler INL, not seen by the self-test         0.014   0.014   0.026            LSB     model's block run
-DNL, 10 mismatch samples at tt                 0.13            0.25    0.5      LSB     model
-SNDR, 10 mismatch samples at tt                60.83           61.69   58 min   dB      model
-USER-SMILE INL error, 4 hits a code            0.132   0.132   0.162   0.3      LSB     model, conversion form
-USER-SMILE INL error, alternating record       0.128   0.141   0.179   0.3      LSB     model, conversion form
-USER-SMILE INL error, 32 hits a code           0.189   0.204   0.285   0.3      LSB     model, conversion form
-USER-SMILE INL error, 4 hits, pair form        0.229   0.250   0.279            LSB     model, printed only
-Trim: share of converters made worse                   0.04            0.05             model, 100 seeds
-Trim: share with a missing bot8 unit halved            0.99            0.9 min          model, 100 seeds
+Sampler INL, not seen by the self-test         0.013   0.013   0.028            LSB     model's block run
+DNL, 10 mismatch samples at tt                 0.16            0.27    0.5      LSB     model
+SNDR, 10 mismatch samples at tt                60.77           61.67   58 min   dB      model
+USER-SMILE INL error, 4 hits a code            0.146   0.178   0.250   0.3      LSB     model, conversion form
+USER-SMILE INL error, alternating record       0.128   0.213   0.225   0.3      LSB     model, conversion form
+USER-SMILE INL error, 32 hits a code           0.177   0.177   0.272   0.3      LSB     model, conversion form
+USER-SMILE INL error, 4 hits, pair form        0.229   0.373   0.373            LSB     model, printed only
+Trim: share of converters made worse                   0.02            0.05             model, 100 seeds
+Trim: share with a missing bot8 unit halved            0.98            0.9 min          model, 100 seeds
 ============================================== ======= ======= ======= ======== ======= ==========================
 
 For each figure measured at several corners, Typ is the value at tt, and Min
@@ -245,9 +245,9 @@ the default activity and 53.7 uW at the simulated one.
 
 Four rows of the project's own are missed at ff_hot and met at tt and
 ss_cold. Every device should stay within 1.98 V across any two of its gate,
-source and drain. The worst device reaches 1.95 V at tt and 1.89 V at
-ss_cold while converting, 1.96 and 1.84 V during a power-down entry, 1.95
-and 1.84 V during a reset entry, and 1.96 and 1.89 V from a 2 us supply
+source and drain. The worst device reaches 1.96 V at tt and 1.89 V at
+ss_cold while converting, 1.96 and 1.83 V during a power-down entry, 1.95
+and 1.83 V during a reset entry, and 1.94 and 1.89 V from a 2 us supply
 ramp with RST_N low to the first code. At ff_hot VDDA itself is 1.98 V, so
 any node that overshoots a rail passes the limit: 2.17 to 2.20 V, every
 peak in operation (doc/attempts/device_stress.md). Every testbench starts
@@ -258,9 +258,9 @@ the power-on.
 ==================
 
 The Walden figure of merit is P / (2^ENOB fs). With the analog current of
-24.3 uA at 1.8 V (43.7 uW), the logic's 51.1 uW at the simulated activity of
-section 4, fs = 500 kS/s and the model's lowest SNDR of 60.83 dB over ten
-mismatch samples (ENOB 9.81), it is 94.8 uW / (899 x 500 kS/s) = 211 fJ a
+24.2 uA at 1.8 V (43.6 uW), the logic's 51.1 uW at the simulated activity of
+section 4, fs = 500 kS/s and the model's lowest SNDR of 60.77 dB over ten
+mismatch samples (ENOB 9.80), it is 94.7 uW / (893 x 500 kS/s) = 212 fJ a
 conversion step. The logic is just over half of the total.
 
 6. Curves
@@ -291,8 +291,9 @@ of dummies, 14106 um^2.
 Figures 5 and 6 give the drawn preamplifier (3728 um^2: the tail units at
 the bottom, the ABBA BAAB input pair and the cascodes above them, the
 interleaved loads, and on top the pair-drain MIMs outside the two half
-band-limit MIMs) and the drawn latch (617 um^2, mirrored about its clocked
-tail, the output latch on the right).
+band-limit MIMs) and the drawn latch (541 um^2, mirrored about its clocked
+tail, with the output latch above the core and mirrored about the same
+axis).
 
 .. image:: preamp.png
 

@@ -485,7 +485,8 @@ the comparator and are in section 5.
 The preamplifier and the latch are drawn from the kit's device generators
 and simulated from their extraction in every bench of the channel. The
 following table lists the findings of the fourth review that this step
-covers, and the checks that came with the drawn cells.
+covers and the checks that came with the drawn cells, then two faults that
+this step's own sign-off runs showed (C1 and C2).
 
 .. list-table::
    :header-rows: 1
@@ -542,11 +543,13 @@ covers, and the checks that came with the drawn cells.
        hold them. The band-limit capacitance is two opposed half MIMs in
        the schematic and the layout.
      - signoff/comparator.toml in the clean-clone CI run of commit
-       5056353: centroid_preamp and centroid_latch 0 um (at most 0.1),
-       imbalance_preamp 0.61 % (at most 2), imbalance_latch 2.37 %, missed
-       and listed in signoff/pending (dinp and dinn differ by 0.08 fF of
-       3.4 fF). Fault preamp_pair_split (AAAA BBBB, DRC and LVS clean) is
-       caught by centroid_preamp. tests/test_matching.py holds known
+       ed59b54: centroid_preamp and centroid_latch 0 um (at most 0.1),
+       imbalance_preamp 0.61 % and imbalance_latch 0.06 % (at most 2).
+       The first latch drawing read 2.37 % (run of commit 5056353), from
+       its feeds to the output latch; the output latch now sits above the
+       core, mirrored about the same axis
+       (doc/failures/latch-feed-imbalance.md). Fault preamp_pair_split
+       (AAAA BBBB, DRC and LVS clean) is caught by centroid_preamp. tests/test_matching.py holds known
        placements in both orders, a mirrored pair, a resistor chain, the
        balance and the failures.
    * - R20
@@ -562,3 +565,32 @@ covers, and the checks that came with the drawn cells.
        extracted preamplifier the table gives 0.1837 V (signoff sim runs on
        commits fcecd30 and 35dc8c1). tests/test_comparator_post.py holds
        the interpolation, the current of ten units and the failures.
+   * - C1
+     - The comparator configuration's decision and offset rows failed,
+       because their decks held the bias, vcm divider, top switch and
+       clock buffer, which are not drawn, as cells of a configuration of
+       kind analog.
+     - Serious
+     - signoff/comparator.toml lists only preamp and latch as its cells;
+       the four blocks that feed them in the decks come in from their
+       schematics through [spice] include, as bench fixtures, and
+       signoff/ntcsar.toml signs them off in the channel.
+     - signoff/comparator.toml in the clean-clone CI run of commit
+       ed59b54: SIGNOFF PASS; decision_drawn 4.27 ns at ss_cold (at most
+       40), offset_drawn -4.77 to 4.19 mV at tt (30 samples, at most
+       7.03), on the extracted preamplifier and latch.
+   * - C2
+     - CI took 39.1 minutes on 8 cores in the run of commit 5056353,
+       against an aim of 30.
+     - Moderate
+     - Every transient run factors with KLU (the model's noise deck keeps
+       Sparse, whose .noise is right), and the shift bench's levels and
+       the model's front-end deck bound their step at 2 ns instead of
+       0.5 ns, where their reads fall on settled nodes.
+     - Clean-clone CI run of commit ed59b54: 21.2 minutes, 144 CPU
+       minutes in the channel's benches. Side by side on one machine, the
+       channel deck took 107 s with KLU against 160 s, a shift level 48 s
+       at 2 ns against 82 s, with alpha 1.3e-4 LSB apart. The far-end
+       first code at ss_cold moved from 0.284 to 0.330 LSB with KLU (0.303
+       LSB at reltol 1e-4), within the 0.5 LSB limit; README section 2
+       gives the runs.

@@ -105,7 +105,8 @@ tail on the centre line, the cascodes sit above it in the same order, the
 ten tail units form one row with dummies, the two loads are interleaved in
 halves between dummy bars, and the band-limit capacitance is two half MIMs
 connected in opposite directions. The latch is mirrored about one vertical
-axis, with the clocked tail on it and the output latch beside it. Each cell
+axis, with the clocked tail on it and the output latch above it, mirrored
+about the same axis, so that xinp and xinn rise to it as mirror images. Each cell
 has a substrate ring on VSS, and its inner nets are labelled on their
 tracks. The following table gives the drawn blocks, from the clean-clone
 run named in section 2 (the array from signoff/cdac.toml, the comparator
@@ -116,7 +117,7 @@ of the extraction.
 |---|---|---|---|---|---|
 | cdac_array | 14106 um^2 | 1221 | 1478 fF | clean | matched |
 | preamp | 3728 um^2 | 51 | 113 fF | clean | matched |
-| latch | 617 um^2 | 26 | 55 fF | clean | matched |
+| latch | 541 um^2 | 26 | 43 fF | clean | matched |
 
 ![Preamplifier layout](doc/preamp.png) ![Latch layout](doc/latch.png)
 
@@ -153,7 +154,7 @@ flow/flow.py, timed at the slow and fast corners with a 5 percent derate.
 ## 2. Results
 
 The figures below come from one clean-clone run of `bash .ci/run` on commit
-5056353 (`signoff run` on the three configurations, with an empty HOME), on
+ed59b54 (`signoff run` on the three configurations, with an empty HOME), on
 2026-12-21. The DAC array, the preamplifier and the latch are simulated from
 their extraction (capacitance only) in every bench of signoff/ntcsar.toml,
 and every other block from its schematic, with junction areas and estimated
@@ -171,16 +172,16 @@ The following table gives the locked rows of the specification.
 | convert_typical, conversion error | 1.5 LSB | 0.50 LSB | tt, 50 % | schematic, extracted DAC and comparator | met |
 | convert_corners, conversion error | 2.5 LSB | 0.86 LSB | ss_cold, 89 % | schematic, extracted DAC and comparator | met |
 | wakeup, release to a settled code, 5, 50 and 89 % | 5 us | 3.50 us | every corner | schematic, extracted DAC and comparator | met |
-| active_current, VDDA and VREF | 120 uA | 24.3 uA | tt, 50 % | schematic, extracted DAC and comparator | met |
+| active_current, VDDA and VREF | 120 uA | 24.2 uA | tt, 50 % | schematic, extracted DAC and comparator | met |
 | powerdown_current, VDDA and VREF | 3 uA | 0.046 uA | ff_hot | schematic, extracted DAC and comparator | met |
 | bias_startup, to 2 % of final current | 1 us | 0.19 us | ss_cold | schematic | met |
-| comparator_decision, 0.5 LSB overdrive | 40 ns | 4.60 ns | ss_cold | extracted comparator, schematic | met (2.99 ns on the schematic) |
-| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.83 to 4.02 mV | tt | extracted comparator, schematic mismatch | met (-3.50 to 3.24 mV on the schematic) |
-| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0082 LSB | ff_hot | schematic, extracted DAC and comparator | met |
+| comparator_decision, 0.5 LSB overdrive | 40 ns | 4.27 ns | ss_cold | extracted comparator, schematic | met (2.99 ns on the schematic) |
+| offset, mean and 3 sigma, 30 samples | 7.03 mV | -4.77 to 4.19 mV | tt | extracted comparator, schematic mismatch | met (-3.50 to 3.24 mV on the schematic) |
+| alpha_variation, 5 to 89 % | 0.05 LSB | 0.0084 LSB | ff_hot | schematic, extracted DAC and comparator | met |
 | alpha_agreement, model against transistors | 0.25 LSB | 0.031 LSB | ss_cold | model, schematic, extracted DAC and comparator | met |
-| usersmile_inl, four hits a code, conversion form | 0.3 LSB | 0.162 LSB | ff_hot (0.132 tt, 0.146 ss_cold) | model | met; the pair form, printed beside it, reads 0.250, 0.229 and 0.279 LSB |
-| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.25 LSB | tt | model | met |
-| sndr (stretch), 10 samples | 58 dB | 60.83 dB | tt | model | met |
+| usersmile_inl, four hits a code, conversion form | 0.3 LSB | 0.250 LSB | ff_hot (0.178 tt, 0.146 ss_cold) | model | met; the pair form, printed beside it, reads 0.373, 0.229 and 0.339 LSB |
+| dnl_mismatch (stretch), 10 samples | 0.5 LSB | 0.27 LSB | tt | model | met |
+| sndr (stretch), 10 samples | 58 dB | 60.77 dB | tt | model | met |
 | array_alpha (signoff/cdac.toml) | 0.25 LSB | -0.038 LSB | ff_hot | extracted DAC | met |
 | logic_bench, failed checks of the logic testbench | 0 | 0 | no corner | RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
@@ -193,21 +194,21 @@ The following table gives the project's own rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.89 V) |
-| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.84 V) |
-| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.84 V) |
-| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.89 V) |
+| device_stress, any two of gate, source, drain | 1.98 V | 2.20 V | ff_hot, 50 % | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.89 V) |
+| powerdown_stress | 1.98 V | 2.18 V | ff_hot, full scale | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.96 V) and ss_cold (1.83 V) |
+| reset_entry_stress, RST_N in cycle 7 | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.95 V) and ss_cold (1.83 V) |
+| poweron_stress, 2 us supply ramp with RST_N low to the first code | 1.98 V | 2.17 V | ff_hot | schematic, extracted DAC and comparator | missed at ff_hot, met at tt (1.94 V) and ss_cold (1.89 V) |
 | powerdown_top_min, reset_entry_top_min | -0.1 V | 0.0 V | every corner | schematic, extracted DAC and comparator | met |
 | poweron_top_min | -0.1 V | -0.015 V | ff_hot | schematic, extracted DAC and comparator | met |
-| first_code, first conversion's unquantised input against a later plain conversion's | 0.5 LSB | 0.22 LSB | ss_cold, 5 % | schematic, extracted DAC and comparator | met (0.008 to 0.043 LSB at 63 %, beside a code edge) |
+| first_code, first conversion's unquantised input against a later plain conversion's | 0.5 LSB | 0.25 LSB | ss_cold, 5 % | schematic, extracted DAC and comparator | met (0.009 to 0.041 LSB at 63 %, beside a code edge) |
 | wake_far_time, kept code at the far end | 5 us | 3.50 us | every corner | schematic, extracted DAC and comparator | met |
-| wake_far_first, as first_code | 0.5 LSB | 0.28 LSB | ss_cold, wake at 5 % | schematic, extracted DAC and comparator | met |
+| wake_far_first, as first_code | 0.5 LSB | 0.35 LSB | ss_cold, wake at 5 % | schematic, extracted DAC and comparator | met |
 | model_alpha, the model's alpha from the array | 60.5 to 61.5 LSB | 60.96 to 60.98 LSB | every corner | model, extracted DAC | met |
-| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.285 LSB | ff_hot | model | met |
-| usersmile_alternating, conversion form on the channel's alternating record | 0.3 LSB | 0.179 LSB | ff_hot | model | met |
-| trim_worse, share of 100 converters whose INL the trim raises by over 0.02 LSB | 0.05 | 0.04 | tt | model | met |
-| trim_halved, share of 100 converters with one bot8 unit missing whose INL the trim halves | 0.9 | 0.99 | tt | model | met |
-| trim_worse_bound (stretch), as trim_worse with alpha stepping by 0.05 LSB | 0.05 | 0 | tt | model | met |
+| usersmile_32, the self-test at 32 hits a code | 0.3 LSB | 0.272 LSB | ff_hot | model | met |
+| usersmile_alternating, conversion form on the channel's alternating record | 0.3 LSB | 0.225 LSB | ff_hot | model | met |
+| trim_worse, share of 100 converters whose INL the trim raises by over 0.02 LSB | 0.05 | 0.02 | tt | model | met |
+| trim_halved, share of 100 converters with one bot8 unit missing whose INL the trim halves | 0.9 | 0.98 | tt | model | met |
+| trim_worse_bound (stretch), as trim_worse with alpha stepping by 0.05 LSB | 0.05 | 0.01 | tt | model | met |
 | trim_halved_bound (stretch), as trim_halved with alpha stepping by 0.05 LSB | 0.9 | 0.05 | tt | model | missed, reported |
 | trim_inl (stretch), INL after the trim from one four-hit record | | 0.159 LSB | tt | model | reported (no segment passed the gate; 0.159 LSB before) |
 | bias_loop_gain, loop broken at nbias | 0.8 | 0.450 | ff_hot | schematic | met |
@@ -218,8 +219,8 @@ The following table gives the project's own rows.
 | array_weights (signoff/cdac.toml), group C to top against its count | 0.25 unit | 0.101 unit | ff_hot | extracted DAC | met |
 | centroid_preamp, centroid_latch (signoff/comparator.toml) | 0.1 um | 0 um | drawing | drawn comparator | met |
 | imbalance_preamp (signoff/comparator.toml), outp and outn, dn and dp | 2 % | 0.61 % | extraction | extracted preamplifier | met |
-| imbalance_latch (signoff/comparator.toml), dinp and dinn, xinp and xinn | 2 % | 2.37 % | extraction | extracted latch | missed, listed |
-| decision_drawn, offset_drawn (signoff/comparator.toml) | 40 ns, 7.03 mV | 4.60 ns, -4.83 to 4.02 mV | ss_cold, tt | extracted comparator, schematic around it | listed: signoff fails them because the decks hold undrawn blocks |
+| imbalance_latch (signoff/comparator.toml), dinp and dinn, xinp and xinn | 2 % | 0.06 % | extraction | extracted latch | met |
+| decision_drawn, offset_drawn (signoff/comparator.toml) | 40 ns, 7.03 mV | 4.27 ns, -4.77 to 4.19 mV | ss_cold, tt | extracted comparator, schematic around it | met |
 
 The shift bench reads alpha on the extracted array as 60.95 to 61.01 LSB,
 against 61.00 +- 0.05 LSB on the schematic array (make alpha-known,
@@ -237,16 +238,36 @@ and it at least halves the INL of 99 % of converters with one bot8 unit
 missing. With alpha stepping by its 0.05 LSB bound the gate holds back most
 of that correction, which the stretch row reports.
 
-The drawn comparator slows the decision from 2.99 to 4.60 ns at ss_cold and
-widens the offset from -3.50 to 3.24 mV to -4.83 to 4.02 mV at tt, within
+The drawn comparator slows the decision from 2.99 to 4.27 ns at ss_cold and
+widens the offset from -3.50 to 3.24 mV to -4.77 to 4.19 mV at tt, within
 their limits. Against the schematic comparator (clean-clone run of commit
 6c08e51) the stress rows moved by at most 23 mV (ss_cold), and the model's
 self-test figures by up to 0.1 LSB, because the model's block runs now see
 the extracted comparator: its decision noise estimate fell from 0.095 to
 0.080 LSB rms at tt with the slower preamplifier.
-The stress rows are met at tt and ss_cold and missed at ff_hot, where VDDA
-is the limit itself (doc/attempts/device_stress.md). Every open item is in
-signoff/pending, and the faults are caught: the 64-unit shift by
+
+Against the clean-clone run of commit 5056353, this run has the latch
+redrawn with its capacitances balanced and the transient runs factored with
+KLU instead of Sparse. The balanced latch moved the model's offset at tt
+from -0.137 to +0.044 LSB (shift bench at tt with KLU, former drawing in a
+`signoff sim` run, against this run), and with it the one-seed self-test
+records: usersmile_inl at tt went from 0.132 to 0.178 LSB, while KLU and the
+shorter step left it at 0.132 LSB on the former drawing. At ff_hot it went
+from 0.162 to 0.250 LSB, where the two changes were not run apart; the
+500-seed record (doc/usersmile-distribution.md) puts 6.2 % of records above
+0.3 LSB, so a change of the model's parameters can move a one-seed figure
+this far.
+The far-end first code at ss_cold and 5 % read 0.284 LSB with Sparse, 0.330
+LSB with KLU and 0.303 LSB with KLU at reltol 1e-4, on the former drawing
+(`signoff sim` runs; Sparse at reltol 1e-4 did not finish in 20 minutes),
+and 0.346 LSB in this run. At the default reltol of 1e-3 the figure is
+therefore known to a few hundredths of an LSB.
+
+In this run signoff/cdac.toml and signoff/comparator.toml end SIGNOFF PASS
+and signoff/ntcsar.toml SIGNOFF OPEN, with 33 of its 37 spec items passed.
+The four open items are the stress rows, met at tt and ss_cold and missed
+at ff_hot, where VDDA is the limit itself (doc/attempts/device_stress.md).
+Every open item is in signoff/pending, and the faults are caught: the 64-unit shift by
 model_alpha, the start-up gate by bias_startup, the stuck alternation by the
 logic bench, the entry without its restart by the reset draws, and the
 AAAA BBBB pair by centroid_preamp.
@@ -262,7 +283,7 @@ runs each whole.
 | Configuration | Kind | Holds |
 |---|---|---|
 | signoff/cdac.toml | analog | the drawn DAC array alone: DRC in Magic and KLayout, LVS in netgen, extraction, the locked row array_alpha and the row array_weights, two layout faults |
-| signoff/comparator.toml | analog | the drawn preamplifier and latch: DRC in Magic and KLayout, LVS in netgen, extraction, decision and offset on the extraction, the centroid and capacitance-balance rows of benches/matching.py, one layout fault |
+| signoff/comparator.toml | analog | the drawn preamplifier and latch: DRC in Magic and KLayout, LVS in netgen, extraction, decision and offset on the extraction (the bias, vcm divider, top switch and clock buffer that feed them come in from their schematics through [spice] include, and ntcsar.toml signs them off), the centroid and capacitance-balance rows of benches/matching.py, one layout fault |
 | signoff/ntcsar.toml | models | the channel's benches at the typical, slow and fast corners against the locked rows of signoff/ntcsar.limits.toml and the project's own rows, with the extraction of the array, the preamplifier and the latch in place of their schematics |
 
 ## 4. Setting up and testing
@@ -298,47 +319,45 @@ long for CI and record their results, failures too:
 
 ## 5. CPU time
 
-The clean-clone run of `bash .ci/run` named in section 2 took 39.1 minutes
-on 8 cores (288 CPU minutes in all), over the aim of 30, with the unit tests
-in half a minute. signoff/cdac.toml takes under half a minute and
-signoff/comparator.toml 2.5 minutes (15 CPU minutes, of which 14.5 are its
-30 offset samples). The following table gives the minutes of each bench of
-signoff/ntcsar.toml in that run, from the first file that a run writes in
-its folder to the last change of any file in it (links left out); each run
-is one ngspice or Python thread, and flow runs on two threads, so its
-figure is wall time. The benches took 276 minutes in all. The longest
-single run is the shift command at tt (18.1 minutes), which runs its five
+The clean-clone run of `bash .ci/run` named in section 2 took 21.2 minutes
+on 8 cores, with the unit tests in under half a minute. signoff/cdac.toml
+takes under half a minute and signoff/comparator.toml 1.5 minutes (9.7 CPU
+minutes, most of them its 30 offset samples). The following table gives the
+minutes of each bench of signoff/ntcsar.toml in that run, from the first
+file that a run writes in its folder to the last change of any file in it
+(links left out); each run is one ngspice or Python thread, and flow runs
+on two threads, so its figure is wall time. The benches took 144 minutes in
+all, and the spec check 18.9 minutes of wall time. The longest single runs
+are the shift command at tt and ss_cold (7.7 minutes each), which run five
 levels, the model's block runs, the self-test and the trim's 400 model
-records one after another; the last run ended 35.7 minutes after the first
-began.
+records one after another.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| channel | 14 | 68.0 |
-| shift | 3 | 53.9 |
-| linearity | 10 | 52.6 |
-| wake_far | 6 | 39.0 |
-| powerdown | 10 | 36.2 |
-| offset | 30 | 10.8 |
-| flow | 1 | 7.7 |
-| poweron | 3 | 6.3 |
-| logic_smoke | 3 | 1.2 |
+| channel | 14 | 35.2 |
+| powerdown | 10 | 23.4 |
+| shift | 3 | 22.8 |
+| wake_far | 6 | 22.5 |
+| linearity | 10 | 20.3 |
+| offset | 30 | 8.0 |
+| flow | 1 | 6.6 |
+| poweron | 3 | 4.3 |
+| logic_smoke | 3 | 0.8 |
 | bias, bias_loop, comparator, topsw_leak, model, logic, reset | 13 | 0.3 |
 
-Against the run of commit 6c08e51 (251 minutes, 33.8 minutes of wall
-time), the drawn comparator's extraction added 11 % to the channel runs, 18
-% to the shift runs and 25 % to the linearity runs. The figures grew from the 91 minutes of the run of
-commit f3f598a for three reasons. The machine was slower that day: the
-channel deck of commit 3ab8260, run alone with `signoff sim` at tt and 50
-percent, took 2.8 minutes, against 1.8 minutes a channel run in that CI run.
-Every channel bench now starts with a 0.5 us supply ramp, and the channel
-deck of commit d577d20 took 3.5 minutes beside that 2.8 on the same machine.
-And there are more runs: the first-code level of 16720 Ohm at three
-corners, the power-on bench, the model's front-end deck that moves between
-levels as a wake-up does (10.75 us instead of 7.75 us,
-doc/failures/front-deck-level-jump.md), and the trim inside the shift bench.
-A run on a machine with 2 cores was not made here; from the CPU minutes it
-should take about two and a half hours. Each run is one thread either way,
-and the longest of this run stayed within its own time-out (shift 18.1 of
-30 minutes, far-end wake-up 6.6 of 20).
+The run of commit 5056353 took 39.1 minutes (276 CPU minutes in the
+benches). Two changes since cut the work, each measured with both versions
+running side by side on this machine. Every transient run now factors its
+matrix with KLU ([spice] options; the model's noise deck asks for Sparse
+again, whose .noise is right): the channel deck at tt and 50 % took 107 s
+against 160 s with Sparse, and the model's front-end deck 61 s against 74
+s, its reads within 0.1 uV. The shift bench's levels and the front-end deck
+bound their time step at 2 ns instead of 0.5 ns, where their reads fall on
+settled nodes: a level took 48 s against 82 s, and alpha moved by 1.3e-4
+LSB. The rest of the drop was not run apart and is put down to the
+machine, whose speed varies: the same front-end deck took 67 s beside two
+other runs at one time and 86 s alone at another on the same day. A run on a machine with 2
+cores was not made here; from the CPU minutes it should take a little over
+an hour. Each run is one thread either way, and the longest of this run
+stayed well within its own time-out (shift 7.7 of 30 minutes).
 
